@@ -1,0 +1,69 @@
+# ============================================================================
+# Makefile                   dulna simulation, logic and sign-off targets
+# ============================================================================
+
+CONFIG    := signoff/dulna.toml
+CORNER    ?= tt
+VDD       ?=
+TEMP      ?=
+SIGNOFF   := signoff
+
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/dulna_cal_cosim.so
+COSIM_RTL := rtl/dulna_cal_cosim.sv rtl/dulna_cal.sv
+
+.PHONY: all sim cal cosim test signoff layout drc lvs pex model sweep clean
+
+all: cosim
+
+# ----------------------------------------------------------------------------
+# Transistor benches at one operating condition
+# ----------------------------------------------------------------------------
+
+sim:
+	@options=$$(tclsh scripts/conditions.tcl "$(CORNER)" "$(VDD)" "$(TEMP)") || exit 2; \
+	for bench in ac s11 stab noise; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench $$options || exit 1; \
+	done
+
+cal: cosim
+	@options=$$(tclsh scripts/conditions.tcl tt "$(VDD)" "$(TEMP)") || exit 2; \
+	$(SIGNOFF) sim $(CONFIG) cal $$options
+
+# ----------------------------------------------------------------------------
+# Calibration logic for d_cosim
+# ----------------------------------------------------------------------------
+
+cosim: $(COSIM_LIB)
+
+# vlnggen names the library after the first source ending in .v, so the
+# wrapper is linked in under that name. --x-initial-edge lets a reset that
+# is low from time zero reach the registers.
+$(COSIM_LIB): $(COSIM_RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s ../../rtl/dulna_cal_cosim.sv $(COSIM_DIR)/dulna_cal_cosim.v
+	cd $(COSIM_DIR) && MAKEFLAGS= ngspice vlnggen -- -j 2 --x-initial-edge \
+	    --top-module dulna_cal_cosim dulna_cal_cosim.v ../../rtl/dulna_cal.sv \
+	    > vlnggen.log 2>&1
+	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: cosim
+	tclsh tests/run.tcl
+
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Not built yet
+# ----------------------------------------------------------------------------
+
+layout drc lvs pex model sweep:
+	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 1
+
+clean:
+	rm -rf build

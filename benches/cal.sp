@@ -1,0 +1,100 @@
+dulna cal: whole circuit calibrating on a -25 dBm tone, logic in d_cosim
+* ============================================================================
+* cal.sp                     start-up calibration, then gain and centre
+* ============================================================================
+.include $ROOT/cells/dulna_analog.spice
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/cal_digital.inc
+.param force_code=-1
+.csparam vdd={vdd}
+
+* -25 dBm available from 50 ohm is 35.57 mV peak at the open source
+.param tone=35.57m
+
+* ----------------------------------------------------------------------------
+* Port, supply and loads
+* ----------------------------------------------------------------------------
+Vdd    vdd  0  {vdd}
+Vmix   vmix 0  {vdd}
+Vrf    port 0  dc 0 ac 1 sin(0 {tone} 2.44e9)
+Rs     port p1 50
+XCC    p1   rfin cap_cmim w=80u l=80u
+XREF   iref vdd 0                                 dulna_iref_source
+XMIX   out vmix 0                                 dulna_mixer_load
+
+* ----------------------------------------------------------------------------
+* Clock, reset and pins
+* ----------------------------------------------------------------------------
+* 50 MHz, rising edges at 5 ns + k x 20 ns. Enable rises just after the
+* edge at 25 ns, so done is due 51 cycles later, near 1045 ns.
+Vclk   clk_in 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+Vrst   rst_n  0 pwl(0 0 12n 0 12.1n {vdd})
+Ven    enable 0 pwl(0 0 30n 0 30.1n {vdd})
+Vovr   ovr    0 0
+Vovr3  ovr3   0 0
+Vovr2  ovr2   0 0
+Vovr1  ovr1   0 0
+Vovr0  ovr0   0 0
+
+XLOGIC clk_in enable rst_n ovr ovr3 ovr2 ovr1 ovr0 above
++      code3 code2 code1 code0 det_reset track strobe done vdd 0  dulna_cal_io
+XDUT   rfin out iref code3 code2 code1 code0 det_reset track strobe above vdd 0 dulna_analog
+
+.control
+set num_threads=1
+option method=gear
+save v(out) v(rfin) v(done) v(enable) v(code3) v(code2) v(code1) v(code0)
+tran 10p 1095n 0 20p
+
+* Calibration time and final code
+let half = vdd/2
+meas tran enable_at when v(enable)=half rise=1
+meas tran done_at when v(done)=half rise=1
+let cal_time_ns = (done_at - enable_at)/1n
+let settled = done_at + 15n
+meas tran bit3 find v(code3) at=$&settled
+meas tran bit2 find v(code2) at=$&settled
+meas tran bit1 find v(code1) at=$&settled
+meas tran bit0 find v(code0) at=$&settled
+let final_code = 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
+
+* Transient gain after calibration, pin to mixer gate, from the 2.44 GHz
+* components over 73 whole cycles
+let window_end = settled + 73/2.44e9
+linearize v(out) v(rfin)
+let omega = 2*pi*2.44e9
+let out_sin = v(out)*sin(omega*time)
+let out_cos = v(out)*cos(omega*time)
+let in_sin = v(rfin)*sin(omega*time)
+let in_cos = v(rfin)*cos(omega*time)
+meas tran out_s integ out_sin from=$&settled to=$&window_end
+meas tran out_c integ out_cos from=$&settled to=$&window_end
+meas tran in_s integ in_sin from=$&settled to=$&window_end
+meas tran in_c integ in_cos from=$&settled to=$&window_end
+let gain_db = 10*log10((out_s^2 + out_c^2)/(in_s^2 + in_c^2))
+echo "cal_time_ns = $&cal_time_ns"
+echo "code = $&final_code"
+echo "gain_db = $&gain_db"
+
+* Centre of the final code and of the reset code, same sample
+alterparam force_code = $&final_code
+reset
+ac lin 281 1.8e9 3.2e9
+let gain = db(v(out)/v(rfin))
+let slope = deriv(gain)
+meas ac centre when slope=0 fall=1
+let fc_ghz = centre/1e9
+let fc_error_pct = abs(centre/2.44e9 - 1)*100
+echo "fc_ghz = $&fc_ghz"
+echo "fc_error_pct = $&fc_error_pct"
+alterparam force_code = 7
+reset
+ac lin 281 1.8e9 3.2e9
+let gain = db(v(out)/v(rfin))
+let slope = deriv(gain)
+meas ac reset_centre when slope=0 fall=1
+let spread_pct = abs(reset_centre/2.44e9 - 1)*100
+echo "spread_pct = $&spread_pct"
+rusage time
+.endc
+.end
