@@ -56,19 +56,19 @@ ac lin 281 1.8e9 3.2e9
 let gain = db(v(out)/v(rfin))
 let slope = deriv(gain)
 meas ac gain_db find gain at=2.44e9
-meas ac band_max max gain from=2.400e9 to=2.4835e9
-meas ac band_min min gain from=2.400e9 to=2.4835e9
 meas ac fc when slope=0 fall=1
-let ripple_db = band_max - band_min
 let fc_ghz = fc/1e9
+echo "gain_db = $&gain_db"
+echo "fc_ghz = $&fc_ghz"
+ac lin 85 2.400e9 2.4835e9
+let band = db(v(out)/v(rfin))
+let ripple_db = vecmax(band) - vecmin(band)
 let fc0_ghz = centre[0]/1e9
 let fc15_ghz = centre[15]/1e9
 let tune_up_pct = (centre[0]/2.44e9 - 1)*100
 let tune_down_pct = (1 - centre[15]/2.44e9)*100
 echo "code = $&best_code"
-echo "gain_db = $&gain_db"
 echo "ripple_db = $&ripple_db"
-echo "fc_ghz = $&fc_ghz"
 echo "fc0_ghz = $&fc0_ghz"
 echo "fc15_ghz = $&fc15_ghz"
 echo "tune_up_pct = $&tune_up_pct"

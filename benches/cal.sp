@@ -42,8 +42,9 @@ XDUT   rfin out iref code3 code2 code1 code0 det_reset track strobe above vdd 0 
 
 .control
 set num_threads=1
-option method=gear
 save v(out) v(rfin) v(done) v(enable) v(code3) v(code2) v(code1) v(code0)
+* Trapezoidal integration: gear at a 20 ps step damps the 2.44 GHz tank and
+* reads the gain about 1 dB low.
 tran 10p 1095n 0 20p
 
 * Calibration time and final code
@@ -61,7 +62,6 @@ let final_code = 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 
 * Transient gain after calibration, pin to mixer gate, from the 2.44 GHz
 * components over 73 whole cycles
 let window_end = settled + 73/2.44e9
-linearize v(out) v(rfin)
 let omega = 2*pi*2.44e9
 let out_sin = v(out)*sin(omega*time)
 let out_cos = v(out)*cos(omega*time)
@@ -72,6 +72,7 @@ meas tran out_c integ out_cos from=$&settled to=$&window_end
 meas tran in_s integ in_sin from=$&settled to=$&window_end
 meas tran in_c integ in_cos from=$&settled to=$&window_end
 let gain_db = 10*log10((out_s^2 + out_c^2)/(in_s^2 + in_c^2))
+rusage time
 echo "cal_time_ns = $&cal_time_ns"
 echo "code = $&final_code"
 echo "gain_db = $&gain_db"
@@ -95,6 +96,5 @@ let slope = deriv(gain)
 meas ac reset_centre when slope=0 fall=1
 let spread_pct = abs(reset_centre/2.44e9 - 1)*100
 echo "spread_pct = $&spread_pct"
-rusage time
 .endc
 .end

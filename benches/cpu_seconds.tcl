@@ -2,8 +2,8 @@
 # cpu_seconds.tcl            CPU time of one ngspice run from its log
 # ============================================================================
 # Reads run.log in $SIGNOFF_DIR (or the file named on the command line) and
-# prints the last "Total analysis time", which rusage reports as CPU seconds
-# since ngspice started.
+# prints the last "Total analysis time" that rusage reported. The deck calls
+# rusage right after its transient, because reset restarts that count.
 
 if {[llength $argv] == 1} {
     set log [lindex $argv 0]

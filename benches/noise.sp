@@ -12,8 +12,9 @@ dulna noise: noise figure at 2.44 GHz, bank static
 Vdd    vdd  0  {vdd}
 Vmix   vmix 0  {vdd}
 Vrf    port 0  dc 0 ac 1
-* Source resistor at 290 K, whatever the corner temperature
-Rs     port p1 50 temp=16.85
+* Noiseless source resistor: its noise is taken at 290 K in the figure below,
+* whatever the corner temperature
+Rs     port p1 50 noisy=0
 XCC    p1   rfin cap_cmim w=80u l=80u
 XREF   iref vdd 0                                 dulna_iref_source
 XDRV   code3 code2 code1 code0 rst trk stb above vdd 0 dulna_static_drive code={code}
@@ -47,7 +48,7 @@ let gm_ms = gm*1000
 echo "gm_ms = $&gm_ms"
 noise v(out) Vrf lin 1 2.44e9 2.44e9
 setplot noise1
-let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 echo "nf_db = $&nf"
 echo "code = $&best_code"
 .endc

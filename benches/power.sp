@@ -39,7 +39,6 @@ XDUT   rfin out iref code3 code2 code1 code0 det_reset track strobe above vdd 0 
 
 .control
 set num_threads=1
-option method=gear
 save i(vdd)
 tran 10p 200n 0 100p
 meas tran supply_current avg i(vdd) from=100n to=200n

@@ -43,7 +43,8 @@ alterparam code = $&best_code
 reset
 ac lin 85 2.400e9 2.4835e9
 let s11 = db(2*v(p1)/v(port) - 1)
-meas ac s11_db max s11
+let s11_db = vecmax(s11)
+echo "s11_db = $&s11_db"
 echo "code = $&best_code"
 .endc
 .end

@@ -13,7 +13,7 @@ XCF   tank vss  cap_cmim w=31u l=31u
 * Binary branches
 * ----------------------------------------------------------------------------
 * Switch width doubles with the MIM, so every branch has the same on Q
-* (about 40 at tt). Off capacitance is about 16% of each MIM, so the
+* (about 25 at 1.08 V). Off capacitance is about 16% of each MIM, so the
 * LSB step is about 47 fF.
 XC0   tank b0   cap_cmim w=6u  l=6u
 XS0   b0  gate0 vss vss sg13_lv_nmos w=16u  l=0.13u ng=4  as=4.24p  ad=3.04p  pd=17.52u ps=26.12u
@@ -42,7 +42,10 @@ XRG3  code3 gate3 vss rppd w=0.5u l=38u
 * Local inverters
 * ----------------------------------------------------------------------------
 * An off branch is pulled to VDD through its 20 kohm, so its drain junction is
-* reverse biased; an on branch is pulled to ground. Neither state draws current.
+* reverse biased, and an on branch is pulled to ground. Neither state draws
+* current. 20 kohm settles the MSB branch in 10 ns: a larger value lowers the
+* noise a little but leaves the junction capacitance moving while the
+* detector settles.
 XN0   codeb0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p pd=1.68u ps=1.68u
 XP0   codeb0 code0 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p pd=2.68u ps=2.68u
 XN1   codeb1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p pd=1.68u ps=1.68u

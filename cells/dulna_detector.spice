@@ -1,0 +1,92 @@
+* ============================================================================
+* dulna_detector.spice       tank envelope detector with sleep reset
+* ============================================================================
+.subckt dulna_detector tank det_reset vdet vbn vdd vss
+
+* ----------------------------------------------------------------------------
+* Sleep timer
+* ----------------------------------------------------------------------------
+* A det_reset pulse of one half cycle leaves the detector running. Only a
+* det_reset held high for about 35 ns (idle) charges the timer past the
+* inverter threshold and switches every bias off. Release is immediate.
+XPRI  reset_b  det_reset vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNRI  reset_b  det_reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPTC  timer_top reset_b  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Timer: 98 kohm and 0.49 pF, 48 ns
+XRTC  timer_top timer vss rppd w=0.5u l=192u
+XCTC  timer     vss   cap_cmim w=18u l=18u
+XNTD  timer    reset_b   vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPAW  awake    timer     vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNAW  awake    timer     vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPAS  asleep   awake     vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNAS  asleep   awake     vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ----------------------------------------------------------------------------
+* Rectifier pair
+* ----------------------------------------------------------------------------
+* The signal device sees the tank through XCC; the reference device has no
+* RF. Both gates are fed from bias through equal networks, so a bias step is
+* common mode and does not move the current split.
+* XCC: 100 fF against about 22 fF of gate, 83% of the tank swing
+XCC   tank       gate_sig  cap_cmim w=8.16u l=8.16u
+* XCR: XCC plus the gate difference of the two devices and XNDB
+XCR   vdd        gate_ref  cap_cmim w=8.64u l=8.64u
+* 16 kohm: fast bias recovery, tank load above 25 kohm
+XRBS  gate_sig   bias      vss rppd w=0.5u l=31.2u
+XRBR  gate_ref   bias      vss rppd w=0.5u l=31.2u
+* Wide and short, near weak inversion at 43 uA for the steepest rectification
+XNSG  bias       gate_sig  common vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* Half the signal device, a third of the tail
+XNRF  rect_out   gate_ref  common vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* The signal drain is the gate bias, so both gates sit one drop below vdd
+XRBI  vdd        bias      vss rppd w=1u   l=29.7u
+XRRO  vdd        rect_out  vss rppd w=0.5u l=29.3u
+* XCSB: RF short from source to drain of the signal device; a cap to vss
+* here would load the common mode and slow the wake-up
+XCSB  common     bias      cap_cmim w=25.82u l=25.82u
+XCBI  bias       vss       cap_cmim w=14.14u l=14.14u
+XCRO  rect_out   vss       cap_cmim w=8.16u  l=8.16u
+XNT1S common     awake     tail1  vss sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* One finger of the input-stage mirror
+XNT1  tail1      vbn       vss    vss sg13_lv_nmos w=6u   l=0.4u  ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* ----------------------------------------------------------------------------
+* Envelope gain stage
+* ----------------------------------------------------------------------------
+* Pair on rect_out and gate_ref (the quiet copy of bias). Source resistors
+* keep the ff_cold envelope, four times the ss_hot one, inside the range.
+XNGA  stage_top  rect_out  deg_a  vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XNGB  gain_out   gate_ref  deg_b  vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XRDA  deg_a      tail2_top vss rppd w=1u l=5.6u
+XRDB  deg_b      tail2_top vss rppd w=1u l=5.6u
+XNT2S tail2_top  awake     tail2  vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNT2  tail2      vbn       vss    vss sg13_lv_nmos w=6u l=0.4u  ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* Supply switch: without it stage 2 would feed the sleeping output
+XPST  stage_top  asleep    vdd    vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRGO  stage_top  gain_out  vss rppd w=0.5u l=27.3u
+* 0.2 pF: 2.8 ns pole, the last RF filter before the follower
+XCGO  gain_out   vss       cap_cmim w=11.55u l=11.55u
+XNGR  gain_out   asleep    vss    vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------------
+* Output follower and reset switch
+* ----------------------------------------------------------------------------
+* Two fingers: the comparator and hold capacitor load vdet with about 2 pF
+XNOF  vdd        gain_out  vdet   vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XNT3S vdet       awake     tail3  vss sg13_lv_nmos w=8u  l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XNT3  tail3      vbn       vss    vss sg13_lv_nmos w=12u l=0.4u  ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* Idle: vdet is held at vdd, which also turns the comparator preamp off
+XPRS  vdet       awake     vdd    vdd sg13_lv_pmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+Cw_tank      tank      vss 5f
+Cw_gate_sig  gate_sig  vss 2f
+Cw_common    common    vss 5f
+Cw_bias      bias      vss 5f
+Cw_rect_out  rect_out  vss 3f
+Cw_gain_out  gain_out  vss 3f
+Cw_vdet      vdet      vss 10f
+Cw_awake     awake     vss 5f
+.ends dulna_detector

@@ -1,0 +1,65 @@
+============
+Design notes
+============
+
+Each note below records a design failure met while the first cut was built:
+what failed, its cause and the fix. Figures come from schematic runs at the
+corner named.
+
+1. Tank centred at 3.18 GHz
+===========================
+
+The first tank resonated at 3.18 GHz at code 7 (ac, tt). The fixed MIM had
+been sized before the cascode, bank and output loads were known, and the
+tank had 1.25 pF instead of 2.13 pF. The fixed MIM was raised from 20 x 20 um
+to 31 x 31 um, which puts code 7 at 2.45 GHz.
+
+2. Noise figure of 6.1 dB at ss_hot
+===================================
+
+The noise figure at ss_hot was 6.1 dB against the 6 dB limit (noise, code 4).
+The largest shares were M1, the coil, M2, the on switches, and the channel
+noise of the kit buffers that drive the code pins, which reached the tank
+through the switches' gate-drain capacitance. A 20 kohm rppd now filters each
+switch gate, M1 has 33 fingers (1.5 mA instead of 1.37 mA, so more gm), and
+M2 is 120 um wide instead of 200 um, which shrinks the cascode node. The
+figure is now 5.75 dB.
+
+3. Transient gain 1.8 dB above the AC gain
+==========================================
+
+With 78 kohm bias resistors on the off branches, the transient gain after
+calibration read 11.3 dB at code 0 where the AC gain at that code is 9.5 dB
+(cal, tt, stand-in front end). An off branch charges from 0 V to VDD through
+its resistor after the switch opens, with a time constant near 40 ns for the
+MSB, so the drain junction capacitance was still moving when the gain was
+measured, and during every detector slot of the scan as well. The resistors
+are back at 20 kohm (10 ns for the MSB), which costs 0.04 dB of noise figure.
+
+4. Calibration run of 227 s
+===========================
+
+The first whole-circuit transient took 227 s of CPU on one thread with
+reltol 1e-4 (cal, tt, stand-in front end), close to the 4 minute budget before
+the detector and comparator were added. The default reltol of 1e-3 with gear
+integration takes 90 s for the same run. Whether the decisions still resolve
+a 3 mV difference at that tolerance is checked by the detector transient.
+
+5. Operating point of the logic
+===============================
+
+d_cosim holds its outputs low until the first time step, so at the operating
+point the bank saw code 0 and the detector was out of reset. The wrapper now
+sends the bits that reset high (code 2 to 0, det_reset) inverted, and the
+netlist inverts them back, so the operating point shows the reset state. For
+the same reason an override cannot reach the bank at an operating point, and
+the calibration bench pins the final code at its dac bridges for the centre
+measurement instead.
+
+6. Verilator build
+==================
+
+vlnggen names the library after the first source ending in .v, so with only
+.sv sources it wrote a hidden library. The make rule links the wrapper under
+a .v name. Without --x-initial-edge, a reset that is low from time zero never
+reached the registers and every output stayed low.

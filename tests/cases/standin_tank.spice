@@ -1,0 +1,59 @@
+* ============================================================================
+* standin_tank.spice         ideal switched tank in place of dulna_analog
+* ============================================================================
+* Element values are global parameters from the test header.
+
+.subckt dulna_analog rfin out iref code3 code2 code1 code0 det_reset track strobe above vdd vss
+
+* ----------------------------------------------------------------------------
+* Input termination
+* ----------------------------------------------------------------------------
+.if (input_l > 0)
+Rin   rfin  rin_l  {input_r}
+Lin   rin_l vss    {input_l}
+.else
+Rin   rfin  vss    {input_r}
+.endif
+
+* ----------------------------------------------------------------------------
+* Transconductor and parallel tank
+* ----------------------------------------------------------------------------
+Gin   tank  vss  rfin vss  {input_gm}
+Rt    tank  vss  {tank_r}
+Lt    tank  vss  {tank_l}
+Ct    tank  vss  {tank_c0}
+
+* Binary bank. Each bit draws its capacitor's current from the tank while
+* the code pin is above vdd/2. A B source does the switching, because the
+* ideal switch S keeps its off resistance in an .ac run of this ngspice.
+Ecopy tank_copy vss  tank vss  1
+Vb0   tank_copy b0   0
+Vb1   tank_copy b1   0
+Vb2   tank_copy b2   0
+Vb3   tank_copy b3   0
+Cb0   b0    vss  {tank_step}
+Cb1   b1    vss  {2*tank_step}
+Cb2   b2    vss  {4*tank_step}
+Cb3   b3    vss  {8*tank_step}
+Bb0   tank  vss  I = i(Vb0) * u(v(code0) - {vdd/2})
+Bb1   tank  vss  I = i(Vb1) * u(v(code1) - {vdd/2})
+Bb2   tank  vss  I = i(Vb2) * u(v(code2) - {vdd/2})
+Bb3   tank  vss  I = i(Vb3) * u(v(code3) - {vdd/2})
+
+* ----------------------------------------------------------------------------
+* Output buffer and comparator level
+* ----------------------------------------------------------------------------
+Eout  out   vss  tank vss  1
+Vabove above vss {above_level}
+
+* ----------------------------------------------------------------------------
+* Device read by the benches
+* ----------------------------------------------------------------------------
+XIN   vdd vss  standin_device
+.ends dulna_analog
+
+* Diode-connected kit NMOS on its own nodes, so it adds no signal or noise
+.subckt standin_device vdd vss
+XM1   vdd vdd src vss  sg13_lv_nmos w=10u l=0.13u ng=1
+Rsrc  src vss  2k
+.ends standin_device

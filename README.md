@@ -1,0 +1,74 @@
+# dulna
+
+dulna is a 2.44 GHz cascoded common-gate low-noise amplifier, delivered as
+hard IP on IHP SG13G2 (sg13_lv devices, rppd resistors, cap_cmim capacitors)
+for the 2.4 GHz receiver of a wireless microcontroller. It runs from 1.2 V
+(1.08 to 1.32 V) over -40 to 105 C. The input device's source takes the RF
+signal and returns to ground through a lumped choke. Its cascode drives an LC
+tank whose 4-bit MIM bank is centred at start-up by an envelope detector, a
+track-and-hold, a StrongARM comparator and a SystemVerilog state machine that
+steps through every code while a -25 dBm tone is applied.
+
+Both gates of the cascode are biased by a cascode current mirror, two stacked
+diode-connected devices fed by the reference current, and MIM capacitors hold
+those gates at AC ground. An rppd replica of the choke's resistance under the
+lower diode keeps the mirror exact at DC.
+
+## 1. Block diagram
+
+```
+                  VDD ──┬────────────────┐
+                coil 2 nH, Q 12          │ IREF (50 uA, PMOS source outside)
+                        │                │
+RF 50 ohm ─Cc── RFIN ── M1 ── M2 ────────┼── TANK ──┬── dulna_bank (4-bit MIM, NMOS switches)
+                 │      │     │          │          ├── Cout 1 pF ── OUT (mixer input pair)
+               choke   CG1   CG2     M4 diode       └── dulna_detector ── VDET ──┬── dulna_th ── VBEST
+             10 nH, Q 10│     │      M3 diode                                    │         │
+                 │      └─────┴── bias mirror ──┘                         dulna_comparator (VDET > VBEST)
+                VSS                                                              │ above
+           CLK 50 MHz, ENABLE, OVERRIDE_EN, OVERRIDE_CODE[3:0] ──► dulna_cal ◄───┘
+                               CODE[3:0], DET_RESET, TRACK, STROBE, DONE ◄─┘
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Using it
+
+The table below lists the commands. Each runs from the repository root.
+
+| Command | What it does |
+|---|---|
+| `make sim CORNER=ss VDD=1.08 TEMP=105` | ac, s11, stab and noise benches at one condition (CORNER tt, ss or ff) |
+| `make cal TEMP=-40` | whole-circuit start-up with the logic in d_cosim, prints the final code and its centre |
+| `make cosim` | builds the logic for d_cosim with Verilator (`ngspice vlnggen`) |
+| `make test` | RTL testbench in Icarus and Verilator, known-answer tests of the bench measures |
+| `make signoff` | `signoff run signoff/dulna.toml`, every row at every corner |
+| `make layout drc lvs pex`, `make model`, `make sweep` | not built yet, they stop with a message |
+
+A corner, supply or temperature outside the specification, or a value that
+is no number, stops `make sim` and `make cal` with the allowed values before
+any simulation starts.
+
+## 4. Tools
+
+The project needs ngspice 45 with the kit's OSDI models, Verilator, Icarus
+Verilog, tclsh and the IHP SG13G2 kit under `PDK_ROOT`. Sign-off uses the
+`signoff` command installed on the machine. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. Rows that are not met yet stand in
+`signoff/pending` with their reasons, and a run that fails only on those ends
+SIGNOFF OPEN.
+
+The test command is `make test`. CI (`.ci/run`) builds the logic, runs
+`make test`, runs `signoff run` on every configuration in `signoff/`, and
+prints `signoff/pending` and the wall time of each step.
+
+## 5. Documents
+
+`doc/design_review.rst` keeps the faults found in the architecture and the
+test that covers each. `doc/design_notes.rst` keeps each design failure met,
+with its cause and fix. The reference for the circuit is "Design of Analog
+Integrated Circuits, Homework 2: common-gate LNA with cascode current-mirror
+bias" (in Italian), whose section on the bias shows why the gates need MIM
+decoupling.
