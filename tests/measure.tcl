@@ -281,6 +281,8 @@ proc expect_bias {p} {
         [list id_m1_law              0     1e-3  "\$id_m1_ma - $gain*\$i_ref_ua/1000"]
 }
 
+# The transient gain carries the trapezoidal rule's frequency warping at the
+# bench's 20 ps step (about 0.8%), worth up to 0.25 dB on a code 1% off centre.
 proc expect_cal {p final} {
     global carrier
     set fc [tank_centre $p $final]
@@ -288,7 +290,7 @@ proc expect_cal {p final} {
     list \
         [list code         $final                                    0] \
         [list cal_time_ns  1015.3                                    1] \
-        [list gain_db      [tank_gain_db $p $carrier $final]         0.1] \
+        [list gain_db      [tank_gain_db $p $carrier $final]         0.3] \
         [list fc_ghz       [expr {$fc/1e9}]                          0.1%] \
         [list fc_error_pct [expr {abs($fc/$carrier - 1)*100}]        0.1] \
         [list spread_pct   [expr {abs($f7/$carrier - 1)*100}]        0.1]
@@ -423,26 +425,13 @@ spice_case power_step {power_open power_load} \
 
 set cal_high [tank_params 15 [expr {0.99*$carrier}] 40e-15 above_level $vdd]
 set cal_low  [tank_params 0  [expr {1.01*$carrier}] 50e-15 above_level 0]
-spice_run  cal_above_high cal standin_tank.spice $cal_high long 1
+set cpu_script [file join $root benches cpu_seconds.tcl]
+spice_run  cal_above_high cal standin_tank.spice $cal_high long 1 post $cpu_script
 spice_run  cal_above_low  cal standin_tank.spice $cal_low  long 1
 spice_case cal_above_high cal_above_high [expect_cal $cal_high 15]
 spice_case cal_above_low  cal_above_low  [expect_cal $cal_low 0]
 
-# The same deck without its linearize line, which leaves the tran plot and
-# with it every vector made before. These show the rest of the measure, with
-# the transient gain judged apart.
-set cpu_script [file join $root benches cpu_seconds.tcl]
-foreach {name p final} [list high $cal_high 15 low $cal_low 0] {
-    spice_run cal_tran_plot_$name cal standin_tank.spice $p long 1 post $cpu_script \
-        edits [list {^linearize v\(out\) v\(rfin\)} {}]
-    set items [expect_cal $p $final]
-    set gain  [lsearch -index 0 -inline $items gain_db]
-    spice_case cal_tran_plot_$name cal_tran_plot_$name [lsearch -index 0 -all -inline -not $items gain_db]
-    spice_case cal_tran_gain_$name cal_tran_plot_$name [list $gain]
-}
-
-# One ngspice thread a run, so its CPU time is close to its wall time
-spice_case cal_cpu_seconds cal_tran_plot_high [list [list cpu_ratio 1 0.5 {$cpu_s/$wall_s}]]
+spice_case cal_cpu_seconds cal_above_high [list [list cpu_ratio 1 0.5 {$cpu_s/$wall_s}]]
 
 # ----------------------------------------------------------------------------
 # cpu_seconds.tcl

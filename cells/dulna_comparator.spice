@@ -1,0 +1,84 @@
+* ============================================================================
+* dulna_comparator.spice     preamp, StrongARM latch and output latch
+* ============================================================================
+.subckt dulna_comparator vdet vbest strobe above vdd vss
+
+* ----------------------------------------------------------------------------
+* Preamp, first stage
+* ----------------------------------------------------------------------------
+* The tail switches take their gate from vdet. The detector holds vdet at vdd
+* while idle, which turns both stages off without an enable pin.
+XPA0  amp1_top  vdet      vdd       vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 25 kohm: 16 uA at tt
+XRA0  amp1_top  amp1_src  vss rppd w=1u l=96u
+* 400 um2 each: 0.16 mV sigma of the pair; 2.5 um keeps the threshold low
+* enough for vdet up to 0.7 V at ff_cold
+XPA1  amp1_n    vdet      amp1_src  vdd sg13_lv_pmos w=160u l=2.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XPA2  amp1_p    vbest     amp1_src  vdd sg13_lv_pmos w=160u l=2.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+* 40 kohm, 155 um2 each: 0.17% sigma, 0.08 mV at the input
+XRA1  amp1_n    vss       vss rppd w=1u l=155u
+XRA2  amp1_p    vss       vss rppd w=1u l=155u
+
+* ----------------------------------------------------------------------------
+* Preamp, second stage
+* ----------------------------------------------------------------------------
+* Isolates the first stage from the latch kick and divides the latch offset
+* by the gain of both stages
+XPB0  amp2_top  vdet      vdd       vdd sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRB0  amp2_top  amp2_src  vss rppd w=1u l=96u
+XPB1  amp2_n    amp1_n    amp2_src  vdd sg13_lv_pmos w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XPB2  amp2_p    amp1_p    amp2_src  vdd sg13_lv_pmos w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XRB1  amp2_n    vss       vss rppd w=1u l=155u
+XRB2  amp2_p    vss       vss rppd w=1u l=155u
+
+* ----------------------------------------------------------------------------
+* StrongARM latch
+* ----------------------------------------------------------------------------
+* PMOS input, since the preamp outputs sit near 0.3 V. Outputs reset low.
+XPCK  strobe_b  strobe    vdd       vdd sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNCK  strobe_b  strobe    vss       vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPLT  latch_src strobe_b  vdd       vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* amp2_p falls when vdet is above vbest, so its side wins and latch_a rises
+XPLA  node_a    amp2_p    latch_src vdd sg13_lv_pmos w=4u   l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPLB  node_b    amp2_n    latch_src vdd sg13_lv_pmos w=4u   l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPXA  latch_a   latch_b   node_a    vdd sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPXB  latch_b   latch_a   node_b    vdd sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNXA  latch_a   latch_b   vss       vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNXB  latch_b   latch_a   vss       vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNRA  latch_a   strobe_b  vss       vss sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNRB  latch_b   strobe_b  vss       vss sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNRC  node_a    strobe_b  vss       vss sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNRD  node_b    strobe_b  vss       vss sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ----------------------------------------------------------------------------
+* Output latch and buffer
+* ----------------------------------------------------------------------------
+XPIA  set_b     latch_a   vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNIA  set_b     latch_a   vss       vss sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPIB  reset_b   latch_b   vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNIB  reset_b   latch_b   vss       vss sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* NAND SR latch: q = nand(set_b, q_b), q_b = nand(reset_b, q)
+XPQ1  q         set_b     vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPQ2  q         q_b       vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNQ1  q         set_b     q_m       vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNQ2  q_m       q_b       vss       vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPQ3  q_b       reset_b   vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPQ4  q_b       q         vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNQ3  q_b       reset_b   q_bm      vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNQ4  q_bm      q         vss       vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPO1  above_b   q         vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNO1  above_b   q         vss       vss sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPO2  above     above_b   vdd       vdd sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNO2  above     above_b   vss       vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+Cw_amp1_n   amp1_n   vss 5f
+Cw_amp1_p   amp1_p   vss 5f
+Cw_amp2_n   amp2_n   vss 3f
+Cw_amp2_p   amp2_p   vss 3f
+Cw_latch_a  latch_a  vss 2f
+Cw_latch_b  latch_b  vss 2f
+Cw_above    above    vss 5f
+.ends dulna_comparator
