@@ -4,32 +4,39 @@
 .subckt dulna_comparator vdet vbest strobe above vdd vss
 
 * ----------------------------------------------------------------------------
+* Preamp bias
+* ----------------------------------------------------------------------------
+* Always on: a tail switched with the detector would move the hold node
+* through the gate capacitance of the first pair.
+* 160 kohm: 4 uA reference at tt
+XPBR  pbias     pbias     vdd       vdd sg13_lv_pmos w=4u   l=2u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRBR  pbias     vss       vss rppd w=0.5u l=312u
+
+* ----------------------------------------------------------------------------
 * Preamp, first stage
 * ----------------------------------------------------------------------------
-* The tail switches take their gate from vdet. The detector holds vdet at vdd
-* while idle, which turns both stages off without an enable pin.
-XPA0  amp1_top  vdet      vdd       vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 25 kohm: 16 uA at tt
-XRA0  amp1_top  amp1_src  vss rppd w=1u l=96u
+XPA0  amp1_src  pbias     vdd       vdd sg13_lv_pmos w=8u   l=2u    ng=2  as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * 400 um2 each: 0.16 mV sigma of the pair; 2.5 um keeps the threshold low
 * enough for vdet up to 0.7 V at ff_cold
-XPA1  amp1_n    vdet      amp1_src  vdd sg13_lv_pmos w=160u l=2.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-XPA2  amp1_p    vbest     amp1_src  vdd sg13_lv_pmos w=160u l=2.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-* 40 kohm, 155 um2 each: 0.17% sigma, 0.08 mV at the input
-XRA1  amp1_n    vss       vss rppd w=1u l=155u
-XRA2  amp1_p    vss       vss rppd w=1u l=155u
+XPA1  casc_n    vdet      amp1_src  vdd sg13_lv_pmos w=160u l=2.5u  ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XPA2  casc_p    vbest     amp1_src  vdd sg13_lv_pmos w=160u l=2.5u  ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+* Cascodes, gates on vss: the output swing must not reach vbest through the
+* drain overlap of XPA2, because the floating hold node would follow it
+XPC1  amp1_n    vss       casc_n    vdd sg13_lv_pmos w=40u  l=0.3u  ng=4  as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XPC2  amp1_p    vss       casc_p    vdd sg13_lv_pmos w=40u  l=0.3u  ng=4  as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* 50 kohm, 193 um2 each: 0.2 V drop, below the cascode sources
+XRA1  amp1_n    vss       vss rppd w=1u l=193u
+XRA2  amp1_p    vss       vss rppd w=1u l=193u
 
 * ----------------------------------------------------------------------------
 * Preamp, second stage
 * ----------------------------------------------------------------------------
-* Isolates the first stage from the latch kick and divides the latch offset
-* by the gain of both stages
-XPB0  amp2_top  vdet      vdd       vdd sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRB0  amp2_top  amp2_src  vss rppd w=1u l=96u
-XPB1  amp2_n    amp1_n    amp2_src  vdd sg13_lv_pmos w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XPB2  amp2_p    amp1_p    amp2_src  vdd sg13_lv_pmos w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XRB1  amp2_n    vss       vss rppd w=1u l=155u
-XRB2  amp2_p    vss       vss rppd w=1u l=155u
+* Divides the latch offset by the gain of both stages and takes the latch kick
+XPB0  amp2_src  pbias     vdd       vdd sg13_lv_pmos w=4u   l=2u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPB1  amp2_n    amp1_n    amp2_src  vdd sg13_lv_pmos w=32u  l=2u    ng=4  as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XPB2  amp2_p    amp1_p    amp2_src  vdd sg13_lv_pmos w=32u  l=2u    ng=4  as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XRB1  amp2_n    vss       vss rppd w=1u l=310u
+XRB2  amp2_p    vss       vss rppd w=1u l=310u
 
 * ----------------------------------------------------------------------------
 * StrongARM latch
@@ -39,8 +46,8 @@ XPCK  strobe_b  strobe    vdd       vdd sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.6
 XNCK  strobe_b  strobe    vss       vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPLT  latch_src strobe_b  vdd       vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * amp2_p falls when vdet is above vbest, so its side wins and latch_a rises
-XPLA  node_a    amp2_p    latch_src vdd sg13_lv_pmos w=4u   l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XPLB  node_b    amp2_n    latch_src vdd sg13_lv_pmos w=4u   l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPLA  node_a    amp2_p    latch_src vdd sg13_lv_pmos w=8u   l=0.5u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPLB  node_b    amp2_n    latch_src vdd sg13_lv_pmos w=8u   l=0.5u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPXA  latch_a   latch_b   node_a    vdd sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPXB  latch_b   latch_a   node_b    vdd sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNXA  latch_a   latch_b   vss       vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -75,8 +75,9 @@ XNGR  gain_out   asleep    vss    vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad
 XNOF  vdd        gain_out  vdet   vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XNT3S vdet       awake     tail3  vss sg13_lv_nmos w=8u  l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XNT3  tail3      vbn       vss    vss sg13_lv_nmos w=12u l=0.4u  ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-* Idle: vdet is held at vdd, which also turns the comparator preamp off
-XPRS  vdet       awake     vdd    vdd sg13_lv_pmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Idle: vdet is held at vss. The hold node then leaks down, not up, so the
+* first sample of the next calibration starts from below.
+XNRS  vdet       asleep    vss    vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

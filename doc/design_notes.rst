@@ -63,3 +63,25 @@ vlnggen names the library after the first source ending in .v, so with only
 .sv sources it wrote a hidden library. The make rule links the wrapper under
 a .v name. Without --x-initial-edge, a reset that is low from time zero never
 reached the registers and every output stayed low.
+
+7. Bench measures caught by the known-answer tests
+==================================================
+
+The known-answer tests (``make test``) found five faults in the first benches,
+each with an ideal stand-in of known response in place of the circuit:
+
+- The ripple missed the band edge at 2.4835 GHz, because the 5 MHz grid of the
+  wide sweep stops at 2.480 GHz (0.305 dB read for 0.346 dB). The ripple now
+  comes from its own sweep of the band.
+- The source resistor of the noise bench was given ``temp=16.85``, which
+  ngspice 45 takes as an offset from the nominal temperature, so the source
+  sat at 317 K. The resistor is now noiseless and its 290 K noise is added in
+  the noise figure.
+- ``linearize`` in the calibration bench opened a new plot, so the calibration
+  time, the final code and the gain window were out of reach. The gain now
+  integrates the raw transient points.
+- Gear integration at the 20 ps step damped the 2.44 GHz tank and read the
+  transient gain 0.8 dB low. The calibration bench uses the trapezoidal rule,
+  which reads within 0.25 dB of the analytic gain on a code 1% off centre.
+- The CPU time was read after two resets, which restart the count. rusage is
+  now called right after the transient.
