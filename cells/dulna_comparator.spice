@@ -8,14 +8,14 @@
 * ----------------------------------------------------------------------------
 * Always on: a tail switched with the detector would move the hold node
 * through the gate capacitance of the first pair.
-* 160 kohm: 4 uA reference at tt
+* 320 kohm: 2 uA reference at tt
 XPBR  pbias     pbias     vdd       vdd sg13_lv_pmos w=4u   l=2u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRBR  pbias     vss       vss rppd w=0.5u l=312u
+XRBR  pbias     vss       vss rppd w=0.5u l=624u
 
 * ----------------------------------------------------------------------------
 * Preamp, first stage
 * ----------------------------------------------------------------------------
-XPA0  amp1_src  pbias     vdd       vdd sg13_lv_pmos w=8u   l=2u    ng=2  as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XPA0  amp1_src  pbias     vdd       vdd sg13_lv_pmos w=16u  l=2u    ng=4  as=4.24p ad=3.04p ps=26.12u pd=17.52u
 * 400 um2 each: 0.16 mV sigma of the pair; 2.5 um keeps the threshold low
 * enough for vdet up to 0.7 V at ff_cold
 XPA1  casc_n    vdet      amp1_src  vdd sg13_lv_pmos w=160u l=2.5u  ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
@@ -32,11 +32,11 @@ XRA2  amp1_p    vss       vss rppd w=1u l=193u
 * Preamp, second stage
 * ----------------------------------------------------------------------------
 * Divides the latch offset by the gain of both stages and takes the latch kick
-XPB0  amp2_src  pbias     vdd       vdd sg13_lv_pmos w=4u   l=2u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPB0  amp2_src  pbias     vdd       vdd sg13_lv_pmos w=16u  l=2u    ng=4  as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XPB1  amp2_n    amp1_n    amp2_src  vdd sg13_lv_pmos w=32u  l=2u    ng=4  as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XPB2  amp2_p    amp1_p    amp2_src  vdd sg13_lv_pmos w=32u  l=2u    ng=4  as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XRB1  amp2_n    vss       vss rppd w=1u l=310u
-XRB2  amp2_p    vss       vss rppd w=1u l=310u
+XRB1  amp2_n    vss       vss rppd w=1u l=232u
+XRB2  amp2_p    vss       vss rppd w=1u l=232u
 
 * ----------------------------------------------------------------------------
 * StrongARM latch
@@ -44,10 +44,10 @@ XRB2  amp2_p    vss       vss rppd w=1u l=310u
 * PMOS input, since the preamp outputs sit near 0.3 V. Outputs reset low.
 XPCK  strobe_b  strobe    vdd       vdd sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNCK  strobe_b  strobe    vss       vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPLT  latch_src strobe_b  vdd       vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPLT  latch_src strobe_b  vdd       vdd sg13_lv_pmos w=8u   l=0.13u ng=2  as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * amp2_p falls when vdet is above vbest, so its side wins and latch_a rises
-XPLA  node_a    amp2_p    latch_src vdd sg13_lv_pmos w=8u   l=0.5u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPLB  node_b    amp2_n    latch_src vdd sg13_lv_pmos w=8u   l=0.5u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPLA  node_a    amp2_p    latch_src vdd sg13_lv_pmos w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XPLB  node_b    amp2_n    latch_src vdd sg13_lv_pmos w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XPXA  latch_a   latch_b   node_a    vdd sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPXB  latch_b   latch_a   node_b    vdd sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNXA  latch_a   latch_b   vss       vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -32,8 +32,8 @@ XCC   tank       gate_sig  cap_cmim w=8.16u l=8.16u
 * XCR: XCC plus the gate difference of the two devices and XNDB
 XCR   vdd        gate_ref  cap_cmim w=8.64u l=8.64u
 * 16 kohm: fast bias recovery, tank load above 25 kohm
-XRBS  gate_sig   bias      vss rppd w=0.5u l=31.2u
-XRBR  gate_ref   bias      vss rppd w=0.5u l=31.2u
+XRBS  gate_sig   bias      vss rppd w=0.5u l=27.3u
+XRBR  gate_ref   bias      vss rppd w=0.5u l=27.3u
 * Wide and short, near weak inversion at 43 uA for the steepest rectification
 XNSG  bias       gate_sig  common vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 * Half the signal device, a third of the tail
@@ -44,8 +44,8 @@ XRRO  vdd        rect_out  vss rppd w=0.5u l=29.3u
 * XCSB: RF short from source to drain of the signal device; a cap to vss
 * here would load the common mode and slow the wake-up
 XCSB  common     bias      cap_cmim w=25.82u l=25.82u
-XCBI  bias       vss       cap_cmim w=14.14u l=14.14u
-XCRO  rect_out   vss       cap_cmim w=8.16u  l=8.16u
+XCBI  bias       vss       cap_cmim w=10u    l=10u
+XCRO  rect_out   vss       cap_cmim w=5.77u  l=5.77u
 XNT1S common     awake     tail1  vss sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * One finger of the input-stage mirror
 XNT1  tail1      vbn       vss    vss sg13_lv_nmos w=6u   l=0.4u  ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -65,7 +65,7 @@ XNT2  tail2      vbn       vss    vss sg13_lv_nmos w=6u l=0.4u  ng=1 as=2.04p ad
 XPST  stage_top  asleep    vdd    vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRGO  stage_top  gain_out  vss rppd w=0.5u l=27.3u
 * 0.2 pF: 2.8 ns pole, the last RF filter before the follower
-XCGO  gain_out   vss       cap_cmim w=11.55u l=11.55u
+XCGO  gain_out   vss       cap_cmim w=5.77u l=5.77u
 XNGR  gain_out   asleep    vss    vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------

@@ -22,7 +22,7 @@ XNT3  sample_b  sample    vss   vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad
 XNSW  vbest     sample    vdet     vss sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Dummy: half the switch, source and drain on vbest, takes back its channel charge
 XNDM  vbest     sample_b  vbest    vss sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 0.5 pF, with about 0.7 pF of preamp gate
+* 0.5 pF, with about 2 pF of preamp gate
 XCH   vbest     vss       cap_cmim w=18.26u l=18.26u
 
 * ----------------------------------------------------------------------------
