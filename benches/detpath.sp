@@ -65,7 +65,7 @@ XTH   vdet track vbest vdd_blk 0 dulna_th
 XCMP  vdet vbest strobe above vdd_blk 0 dulna_comparator
 XLOAD above_load above vdd 0 sg13g2_buf_1
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=1000 srcsteps=100
 .control
 set num_threads=1
 save v(vdet) v(vbest) v(above) v(vdd) i(Vblk)

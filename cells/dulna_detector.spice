@@ -6,13 +6,15 @@
 * ----------------------------------------------------------------------------
 * Sleep timer
 * ----------------------------------------------------------------------------
-* A det_reset pulse of one half cycle leaves the detector running. Only a
-* det_reset held high for about 35 ns (idle) charges the timer past the
-* inverter threshold and switches every bias off. Release is immediate.
+* A det_reset pulse of one half cycle leaves the detector running, so each
+* code is measured without a restart. Only det_reset held high for about
+* 35 ns (idle) charges the timer past the inverter threshold and switches
+* every bias off. Release is immediate.
+* Minimum inverters and switches throughout
 XPRI  reset_b  det_reset vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNRI  reset_b  det_reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPTC  timer_top reset_b  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Timer: 98 kohm and 0.49 pF, 48 ns
+* 98 kohm and 0.49 pF: 48 ns, so a 10 ns pulse reaches only a fifth of vdd
 XRTC  timer_top timer vss rppd w=0.5u l=192u
 XCTC  timer     vss   cap_cmim w=18u l=18u
 XNTD  timer    reset_b   vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -24,28 +26,31 @@ XNAS  asleep   awake     vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.
 * ----------------------------------------------------------------------------
 * Rectifier pair
 * ----------------------------------------------------------------------------
-* The signal device sees the tank through XCC; the reference device has no
-* RF. Both gates are fed from bias through equal networks, so a bias step is
-* common mode and does not move the current split.
-* XCC: 100 fF against about 22 fF of gate, 83% of the tank swing
+* The signal device sees the tank through XCC and the reference device sees
+* no RF. Both gates are fed from bias through equal networks, so a bias step
+* is common mode and does not move the current split.
+* 100 fF against about 22 fF of gate: 83% of the tank swing, 17 fF on the tank
 XCC   tank       gate_sig  cap_cmim w=8.16u l=8.16u
-* XCR: XCC plus the gate difference of the two devices and XNDB
-XCR   vdd        gate_ref  cap_cmim w=8.64u l=8.64u
-* 16 kohm: fast bias recovery, tank load above 25 kohm
+* Twin of XCC, returned to vdd like the tank
+XCR   vdd        gate_ref  cap_cmim w=8.16u l=8.16u
+* 14 kohm: bias recovers in 2 ns; seen from the tank, above 20 kohm
 XRBS  gate_sig   bias      vss rppd w=0.5u l=27.3u
 XRBR  gate_ref   bias      vss rppd w=0.5u l=27.3u
-* Wide and short, near weak inversion at 43 uA for the steepest rectification
+* Wide and short: near weak inversion at 43 uA, the steepest rectification
 XNSG  bias       gate_sig  common vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 * Half the signal device, a third of the tail
 XNRF  rect_out   gate_ref  common vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* The signal drain is the gate bias, so both gates sit one drop below vdd
+* The signal drain is the gate bias. 7.7 kohm and 15 kohm put bias and
+* rect_out at the same level, 0.33 V below vdd, for the next pair.
 XRBI  vdd        bias      vss rppd w=1u   l=29.7u
 XRRO  vdd        rect_out  vss rppd w=0.5u l=29.3u
-* XCSB: RF short from source to drain of the signal device; a cap to vss
-* here would load the common mode and slow the wake-up
+* 1 pF RF short from source to drain of the signal device. Returned to vss,
+* it would load the common mode and slow the wake-up.
 XCSB  common     bias      cap_cmim w=25.82u l=25.82u
+* 150 fF and 50 fF: enough RF filtering, settling within 30 ns
 XCBI  bias       vss       cap_cmim w=10u    l=10u
 XCRO  rect_out   vss       cap_cmim w=5.77u  l=5.77u
+* Sleep switch: 4 um, a few millivolts at the tail current
 XNT1S common     awake     tail1  vss sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * One finger of the input-stage mirror
 XNT1  tail1      vbn       vss    vss sg13_lv_nmos w=6u   l=0.4u  ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -53,30 +58,32 @@ XNT1  tail1      vbn       vss    vss sg13_lv_nmos w=6u   l=0.4u  ng=1 as=2.04p 
 * ----------------------------------------------------------------------------
 * Envelope gain stage
 * ----------------------------------------------------------------------------
-* Pair on rect_out and gate_ref (the quiet copy of bias). Source resistors
-* keep the ff_cold envelope, four times the ss_hot one, inside the range.
+* Pair on rect_out and gate_ref (the quiet copy of bias), gain 2.3. The
+* 1.5 kohm source resistors keep the ff_cold envelope, four times the ss_hot
+* one, inside its range.
 XNGA  stage_top  rect_out  deg_a  vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XNGB  gain_out   gate_ref  deg_b  vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XRDA  deg_a      tail2_top vss rppd w=1u l=5.6u
 XRDB  deg_b      tail2_top vss rppd w=1u l=5.6u
 XNT2S tail2_top  awake     tail2  vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNT2  tail2      vbn       vss    vss sg13_lv_nmos w=6u l=0.4u  ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* Supply switch: without it stage 2 would feed the sleeping output
+* Supply switch, 20 mV drop: without it stage 2 would feed the sleeping output
 XPST  stage_top  asleep    vdd    vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 14 kohm: 0.45 V drop at the ss corners
 XRGO  stage_top  gain_out  vss rppd w=0.5u l=27.3u
-* 0.2 pF: 2.8 ns pole, the last RF filter before the follower
+* 50 fF: RF filter before the follower; more would slow the settling
 XCGO  gain_out   vss       cap_cmim w=5.77u l=5.77u
 XNGR  gain_out   asleep    vss    vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Output follower and reset switch
 * ----------------------------------------------------------------------------
-* Two fingers: the comparator and hold capacitor load vdet with about 2 pF
+* Two fingers: vdet carries about 2.5 pF of comparator gate, and the hold
+* capacitor while tracking
 XNOF  vdd        gain_out  vdet   vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XNT3S vdet       awake     tail3  vss sg13_lv_nmos w=8u  l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XNT3  tail3      vbn       vss    vss sg13_lv_nmos w=12u l=0.4u  ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-* Idle: vdet is held at vss. The hold node then leaks down, not up, so the
-* first sample of the next calibration starts from below.
+* Idle: vdet is held at vss
 XNRS  vdet       asleep    vss    vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
@@ -84,6 +91,7 @@ XNRS  vdet       asleep    vss    vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p a
 * ----------------------------------------------------------------------------
 Cw_tank      tank      vss 5f
 Cw_gate_sig  gate_sig  vss 2f
+Cw_gate_ref  gate_ref  vss 2f
 Cw_common    common    vss 5f
 Cw_bias      bias      vss 5f
 Cw_rect_out  rect_out  vss 3f

@@ -85,3 +85,12 @@ each with an ideal stand-in of known response in place of the circuit:
   which reads within 0.25 dB of the analytic gain on a code 1% off centre.
 - The CPU time was read after two resets, which restart the count. rusage is
   now called right after the transient.
+
+8. Decision-path bench without an operating point at ss_cold
+=============================================================
+
+The detector, track-and-hold and comparator bench found no operating point
+at ss_cold (1.08 V, -40 C): gmin stepping failed, and every decision-path row
+went unmeasured there. The same blocks start in the whole-circuit bench. The
+bench now allows 1000 iterations and 100 source steps for its operating
+point (first attempt).

@@ -61,8 +61,13 @@ The findings are listed in the order in which they were raised.
        the decision signal is at least 3 mV, and a compare-path error of at
        most 1 mV.
      - ``detpath`` transient of detector, track-and-hold and comparator
-       (one level applied twice, two levels 3 mV apart in both orders),
-       ``cal`` fc_error at every corner and with 8 mismatch samples.
+       with the logic's phase timing at every corner (one level applied
+       twice, row ``same_level``; two levels 3 mV apart in both orders, rows
+       ``decision_up`` and ``decision_down``; rows ``decision_signal``,
+       ``detector_settling`` and ``detector_ripple``), and ``cal`` fc_error at
+       every corner and with 8 mismatch samples. The phases in ``detpath``
+       are typed in from the logic's timing, not taken from the logic itself,
+       which ``cal`` runs.
    * - 5
      - The CPU time of the calibration run was never measured, and twelve
        runs at 6 minutes each would take CI past its time.
