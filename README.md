@@ -33,33 +33,41 @@ RF 50 ohm ─Cc── RFIN ── M1 ── M2 ────────┼──
 ## 2. Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from
-one `signoff run signoff/dulna.toml` on the 24 December 2026 tree, worst over
-the four corners of the specification (tt 1.2 V 27 C; ss_hot 1.08 V 105 C;
-ss_cold 1.08 V -40 C; ff_cold 1.32 V -40 C) unless a corner is named.
+the `signoff run signoff/dulna.toml` that `.ci/run` made on a clean clone of
+this tree, worst over the four corners of the specification (tt 1.2 V 27 C,
+ss_hot 1.08 V 105 C, ss_cold 1.08 V -40 C, ff_cold 1.32 V -40 C) unless a
+corner is named.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Voltage gain at 2.44 GHz, calibrated code (ac) | at least 11 dB | 13.06 dB | ss_hot | schematic |
+| Voltage gain at 2.44 GHz, calibrated code (ac) | at least 11 dB | 13.04 dB | ss_hot | schematic |
 | S11, 2.400 to 2.4835 GHz | at most -8 dB (stretch -10 dB) | -16.2 dB | ss_hot | schematic |
 | Noise figure at 2.44 GHz, .noise, source at 290 K | at most 6 dB | 5.65 dB | ss_hot | schematic |
-| Gain ripple over the band | at most 3 dB | 1.50 dB | ss_cold | schematic |
-| Rollett K, 0.1 to 10 GHz, every code | at least 1 | 35.2 | ff_cold | schematic |
-| Supply power, calibration idle | at most 6 mW | 1.88 mW | tt | schematic |
-| Whole circuit calibrates and amplifies, transient gain | at least 11 dB | 14.86 dB (tt), 13.23 dB | ss_hot | schematic, logic in d_cosim |
-| Centre of the calibrated code from 2.44 GHz | at most 2% | 1.40% | ss_cold | schematic, logic in d_cosim |
-| Same, 8 mismatch samples | at most 2% | 0.75% | tt | schematic, logic in d_cosim |
-| Centre at the reset code from 2.44 GHz (printed only) | none | 5.55% | ff_cold | schematic |
+| Gain ripple over the band | at most 3 dB | 1.51 dB | ss_cold | schematic |
+| Rollett K, 0.1 to 10 GHz, every code | at least 1 | 35.3 | ff_cold | schematic |
+| Supply power, calibration idle | at most 6 mW | 1.90 mW | tt | schematic, logic in d_cosim |
+| Whole circuit calibrates and amplifies, transient gain | at least 11 dB | 14.84 dB at tt, 13.21 dB | ss_hot | schematic, logic in d_cosim |
+| Centre of the calibrated code from 2.44 GHz | at most 2% | 1.41% | ss_cold | schematic, logic in d_cosim |
+| Same, 8 mismatch samples | at most 2% | 0.76% | tt | schematic, logic in d_cosim |
+| Centre at the reset code from 2.44 GHz (printed only) | none | 5.57% | ff_cold | schematic |
 | Calibration time from enable | at most 1200 ns | 1015.4 ns | ss_cold | schematic, logic in d_cosim |
-| Tuning range about 2.44 GHz, codes 0 and 15 | at least +6% and -6% | +9.88%, -7.46% | tt | schematic |
+| Tuning range about 2.44 GHz, codes 0 and 15 | at least +6% and -6% | +9.90%, -7.45% | tt | schematic |
 | Model against transistors, input IP3 | at most 1 dB, at least -10 dBm | not built yet | | |
 | Logic bench, reset test, flow slack and routing | 0 failures, 0 unknown, no negative slack | not built yet | | |
 
-The project's own bias rows hold at every corner: the reference source keeps
-0.20 V across it at ss_cold (at least 0.18 V), M1 keeps 0.19 V of VDS at
-ff_cold (at least 0.15 V), and M1's current is within 4.0% of 30 times the
-reference current (at most 10%). One calibration run takes 120 to 130 s of
-CPU on one thread, and the whole `signoff run` took 4 min 33 s of wall time
-on 8 cores. CI_WALL_TIME
+The project's own rows hold at every corner in the same run. The reference
+source keeps 0.20 V across it at ss_cold (at least 0.18 V), M1 keeps 0.19 V of
+VDS at ff_cold (at least 0.15 V), and M1's current is within 4.0% of 30 times
+the reference current (at most 10%). 2.44 GHz stays 2.87% inside the tuning
+range at ff_cold (at least two codes, 2.4%). In the decision-path bench the
+detector gives 3.69 mV for tank amplitudes of 63 mV against 60 mV at ss_hot
+(at least 3 mV), one level applied twice reads within 0.06 mV of the held
+level, the comparator keeps a level 3 mV up and rejects one 3 mV down, and the
+detector settles within 0.02 mV with 0.07 mV of ripple.
+
+One calibration run took 116 to 161 s of CPU on one thread in that run (the
+twelve runs shared 8 cores with the other benches). The `signoff run` took
+299 s of wall time and the whole of `.ci/run` 364 s on 8 cores.
 
 The calibration keeps the code with most gain at 2.44 GHz, which is code 7 at
 tt, code 3 at both ss corners and code 11 at ff_cold.
@@ -100,5 +108,5 @@ prints `signoff/pending` and the wall time of each step.
 test that covers each. `doc/design_notes.rst` keeps each design failure met,
 with its cause and fix. The reference for the circuit is "Design of Analog
 Integrated Circuits, Homework 2: common-gate LNA with cascode current-mirror
-bias" (in Italian), whose section on the bias shows why the gates need MIM
-decoupling.
+bias" (in Italian), whose section on simulations shows why the mirror's gates
+need MIM decoupling at the resonance.
