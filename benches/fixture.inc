@@ -6,7 +6,7 @@
 * Reference current source
 * ----------------------------------------------------------------------------
 * sg13_lv PMOS mirror from VDD, in weak inversion so that it stays saturated
-* with 0.18 V across it (V(iref) reaches 0.89 V at ss_cold)
+* with 0.18 V across it (V(iref) reaches 0.88 V at ss_cold)
 .subckt dulna_iref_source iref vdd vss
 Iset  set  vss  50u
 XMPD  set  set  vdd vdd  sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p pd=41.52u ps=62.12u

@@ -7,8 +7,8 @@
 * Signal path
 * ----------------------------------------------------------------------------
 * M1: 33 fingers of M3's 6 um, so the ratio is exact by construction. N is 33,
-*     not 30, because M1's VDS sits 0.2 V under M3's and costs about 9% of current.
-*     L 0.4 um keeps that loss under 10%. 1/(gm+gmb) near 35 ohm at 1.5 mA.
+*     not 30, because M1's VDS sits 0.25 V under M3's and costs 9 to 13% of
+*     current over the corners at L 0.4 um. gm + gmb is 20 mS at 1.47 mA (tt).
 XM1  casc vbn  rfin vss  sg13_lv_nmos w=198u l=0.4u  ng=33 as=38.52p ad=38.52p pd=216.8u ps=216.8u
 * M2: short, so the cascode node stays small; wide enough that its VGS leaves M1 0.15 V
 XM2  tank iref casc vss  sg13_lv_nmos w=120u l=0.13u ng=12 as=25.8p  ad=22.8p  pd=124.6u ps=145.2u

@@ -94,3 +94,13 @@ at ss_cold (1.08 V, -40 C): gmin stepping failed, and every decision-path row
 went unmeasured there. The same blocks start in the whole-circuit bench. The
 bench now allows 1000 iterations and 100 source steps for its operating
 point (first attempt).
+
+9. Input transconductance under its budget at ss_hot
+====================================================
+
+M1's gm + gmb is 15.8 mS at ss_hot against a budget floor of 20 mS (ac,
+ss_hot), and 19.6 mS at tt against 25 mS. M1 runs near weak inversion, where
+gm/Id falls with temperature. The rows still hold there (gain 13.0 dB, S11
+-16.2 dB, noise figure 5.65 dB), because the tank resistance is above its
+floor and the input match is set by the choke's resonance. The gain margin at
+ss_hot is 2 dB, so the drawn core's wiring must be checked against it.
