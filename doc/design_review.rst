@@ -46,7 +46,8 @@ The findings are listed in the order in which they were raised.
        gave 10.5 to 10.9 dB at ss_hot.
      - serious
      - Floors of 20 mS and 250 ohm with the gate residual counted, 12.2 dB
-       at the floors.
+       at the floors. The first cut reaches only 15.8 mS at ss_hot, under
+       that floor, and still gives 13.0 dB there (design note 9).
      - ``ac`` and ``noise`` at ss_hot print gm beside gain and noise figure.
    * - 4
      - The calibration slot gave the detector 20 ns to settle, took VBEST
