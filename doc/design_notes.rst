@@ -104,3 +104,15 @@ gm/Id falls with temperature. The rows still hold there (gain 13.0 dB, S11
 -16.2 dB, noise figure 5.65 dB), because the tank resistance is above its
 floor and the input match is set by the choke's resonance. The gain margin at
 ss_hot is 2 dB, so the drawn core's wiring must be checked against it.
+
+10. First held level after idle
+===============================
+
+After idle the held level of code 0 comes out 10.2 mV above VDET at ss_cold
+(detpath, first_vdet_minus_vbest_mv), and within 0.8 mV at the other corners.
+The track-and-hold starts from a stale level far from the first VDET, and the
+comparator's large preamp input loads the hold node for longer than the
+10 ns track phase. Later codes step by a few millivolts and are held within
+0.06 mV. A trial bench that held track high through the whole code-0 slot
+brought the error to -0.03 mV. That needs a change in dulna_cal and is open
+in signoff/pending.
