@@ -18,8 +18,9 @@ Vaux  vdd     0 {vdd}
 Iref  pbias 0 50u
 XPM0  pbias pbias vdd  vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XPM1  vbn   pbias vdd  vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* Copy of dulna_input's M3 with its 506 ohm source resistor
 XM3   vbn   vbn   src3 0   sg13_lv_nmos w=6u  l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XR3   src3  0     0    rppd w=2u l=3.3u
+XR3   src3  0     0    rppd w=2u l=3.64u
 XCG1  vbn   0     cap_cmim w=58u l=58u
 
 * ----------------------------------------------------------------------------
