@@ -108,8 +108,8 @@ ss_hot is 2 dB, so the drawn core's wiring must be checked against it.
 10. First held level after idle
 ===============================
 
-After idle the held level of code 0 comes out 10.2 mV above VDET at ss_cold
-(detpath, first_vdet_minus_vbest_mv), and within 0.8 mV at the other corners.
+After idle the held level of code 0 comes out 10.9 mV above VDET at ss_cold
+(detpath, first_vdet_minus_vbest_mv), and within 0.9 mV at the other corners.
 The track-and-hold starts from a stale level far from the first VDET, and the
 comparator's large preamp input loads the hold node for longer than the
 10 ns track phase. Later codes step by a few millivolts and are held within
