@@ -22,13 +22,20 @@ all: cosim
 
 sim:
 	@options=$$(tclsh scripts/conditions.tcl "$(CORNER)" "$(VDD)" "$(TEMP)") || exit 2; \
-	for bench in ac s11 stab noise; do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench $$options || exit 1; \
-	done
+	$(SIGNOFF) sim $(CONFIG) ac s11 stab noise $$options -j 4 --out build/sim
 
+# One start-up transient, no mismatch samples. The deck's own summary line
+# is printed last, so the result does not hide in the figure list.
 cal: cosim
-	@options=$$(tclsh scripts/conditions.tcl tt "$(VDD)" "$(TEMP)") || exit 2; \
-	$(SIGNOFF) sim $(CONFIG) cal $$options
+	@options=$$(tclsh scripts/conditions.tcl "$(CORNER)" "$(VDD)" "$(TEMP)") || exit 2; \
+	rm -rf build/cal; status=0; \
+	$(SIGNOFF) sim $(CONFIG) cal $$options --samples 0 --out build/cal || status=$$?; \
+	summary=$$(find build/cal/spec/cal -name run.log -exec grep -h '^calibrated:' {} + 2>/dev/null); \
+	if [ -z "$$summary" ]; then \
+	    echo "error: the calibration run printed no result; see build/cal" >&2; exit 1; \
+	fi; \
+	echo "$$summary"; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Calibration logic for d_cosim

@@ -48,10 +48,6 @@ end
 * Calibrated code
 alterparam code = $&best_code
 reset
-op
-let gm = @n.xdut.xin.xm1.nsg13_lv_nmos[gm] + @n.xdut.xin.xm1.nsg13_lv_nmos[gmb]
-let gm_ms = gm*1000
-echo "gm_ms = $&gm_ms"
 ac lin 281 1.8e9 3.2e9
 let gain = db(v(out)/v(rfin))
 let slope = deriv(gain)
@@ -60,6 +56,14 @@ meas ac fc when slope=0 fall=1
 let fc_ghz = fc/1e9
 echo "gain_db = $&gain_db"
 echo "fc_ghz = $&fc_ghz"
+
+* Share of the source swing left on the mirror's gates
+let vbn_share = mag(v(xdut.vbn)/v(rfin))
+let iref_share = mag(v(iref)/v(rfin))
+meas ac vbn_residual find vbn_share at=2.44e9
+meas ac iref_residual find iref_share at=2.44e9
+echo "vbn_residual = $&vbn_residual"
+echo "iref_residual = $&iref_residual"
 ac lin 85 2.400e9 2.4835e9
 let band = db(v(out)/v(rfin))
 let ripple_db = vecmax(band) - vecmin(band)

@@ -14,7 +14,8 @@ Vmix   vmix 0  {vdd}
 Vrf    port 0  dc 0 ac 1
 Rs     port p1 50
 XCC    p1   rfin cap_cmim w=80u l=80u
-XREF   iref vdd 0                                 dulna_iref_source
+XREF   iref_src vdd 0                             dulna_iref_source
+Vmeas  iref_src iref 0
 XDRV   code3 code2 code1 code0 rst trk stb above vdd 0 dulna_static_drive code={code}
 XDUT   rfin out iref code3 code2 code1 code0 rst trk stb above vdd 0 dulna_analog
 XMIX   out vmix 0                                 dulna_mixer_load
@@ -25,14 +26,14 @@ op
 
 * M1 current from the choke's series resistance, as no source sits in its path
 let id_m1 = v(rfin)/15.33
-let i_ref = @n.xref.xmpo.nsg13_lv_pmos[ids]
+let i_ref = i(vmeas)
 let v_iref = v(iref)
-let v_ref_source = v(vdd) - v(iref)
+let v_ref_source = v(vdd) - v(iref_src)
 let vds_m1 = v(xdut.xin.casc) - v(rfin)
-* The effective ratio is 30 (1.5 mA from 50 uA). M1 has 33 of M3's fingers
+* The effective ratio is 43 (2.15 mA from 50 uA). M1 has 50 of M3's fingers
 * to make up for its lower VDS, which the second figure shows.
-let mirror_error_pct = (id_m1/(30*i_ref) - 1)*100
-let finger_ratio_error_pct = (id_m1/(33*i_ref) - 1)*100
+let mirror_error_pct = (id_m1/(43*i_ref) - 1)*100
+let finger_ratio_error_pct = (id_m1/(50*i_ref) - 1)*100
 let id_m1_ma = id_m1*1000
 let i_ref_ua = i_ref*1e6
 echo "v_iref = $&v_iref"

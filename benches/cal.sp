@@ -88,6 +88,7 @@ let fc_ghz = centre/1e9
 let fc_error_pct = abs(centre/2.44e9 - 1)*100
 echo "fc_ghz = $&fc_ghz"
 echo "fc_error_pct = $&fc_error_pct"
+echo "calibrated: code $&final_code, centre $&fc_ghz GHz, $&fc_error_pct % from 2.44 GHz"
 alterparam force_code = 7
 reset
 ac lin 281 1.8e9 3.2e9

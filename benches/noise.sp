@@ -42,10 +42,6 @@ while k < 16
 end
 alterparam code = $&best_code
 reset
-op
-let gm = @n.xdut.xin.xm1.nsg13_lv_nmos[gm] + @n.xdut.xin.xm1.nsg13_lv_nmos[gmb]
-let gm_ms = gm*1000
-echo "gm_ms = $&gm_ms"
 noise v(out) Vrf lin 1 2.44e9 2.44e9
 setplot noise1
 let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))

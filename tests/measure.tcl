@@ -113,7 +113,7 @@ proc tank_params {code centre step args} {
     set p [dict create \
         input_r     50      input_l     0       input_gm    20e-3 \
         tank_r      250     tank_l      2e-9    tank_step   $step \
-        above_level 0]
+        above_level 0       vbn_share   0.07    iref_share  0.03]
     set p [dict merge $p $args]
     set total [expr {1.0/((2*$pi*$centre)**2*[dict get $p tank_l])}]
     dict set p tank_c0 [expr {$total - $code*$step}]
@@ -170,7 +170,9 @@ proc expect_ac {p} {
         [list fc0_ghz       [expr {$fc0/1e9}]                     0.1%] \
         [list fc15_ghz      [expr {$fc15/1e9}]                    0.1%] \
         [list tune_up_pct   [expr {($fc0/$carrier - 1)*100}]      0.1] \
-        [list tune_down_pct [expr {(1 - $fc15/$carrier)*100}]     0.1]
+        [list tune_down_pct [expr {(1 - $fc15/$carrier)*100}]     0.1] \
+        [list vbn_residual  [dict get $p vbn_share]               1%] \
+        [list iref_residual [dict get $p iref_share]              1%]
 }
 
 # Band edges and the peak, if it lies in the band
@@ -264,16 +266,16 @@ proc expect_stab {p} {
     list [list k_min $k_min 1%] [list mu_min $mu_min 1%]
 }
 
-# The bench judges M1 against 30 times the reference (its effective ratio)
-# and against 33 (its finger ratio). The fixture's reference is 50 uA through
+# The bench judges M1 against 43 times the reference (its effective ratio)
+# and against 50 (its finger ratio). The fixture's reference is 50 uA through
 # a 1:1 PMOS mirror.
 proc expect_bias {p} {
     global vdd
     set gain [dict get $p mirror_gain]
     set load [dict get $p iref_r]
     list \
-        [list mirror_error_pct       [expr {($gain/30.0 - 1)*100}]  0.05] \
-        [list finger_ratio_error_pct [expr {($gain/33.0 - 1)*100}]  0.05] \
+        [list mirror_error_pct       [expr {($gain/43.0 - 1)*100}]  0.05] \
+        [list finger_ratio_error_pct [expr {($gain/50.0 - 1)*100}]  0.05] \
         [list vds_m1                 [dict get $p head_v]           1e-4] \
         [list i_ref_ua               50.0                           5%] \
         [list iref_law               0     5e-4  "\$v_iref - $load*\$i_ref_ua*1e-6"] \
@@ -401,7 +403,7 @@ foreach {name sense scale feedback} {stab_worst_low 1 1 500 stab_worst_high -1 5
 # ----------------------------------------------------------------------------
 
 foreach {name ratio} {bias_plus5 1.05 bias_minus5 0.95} {
-    set p [dict create iref_r 10e3 mirror_gain [expr {30*$ratio}] choke_r 15.33 head_v 0.2]
+    set p [dict create iref_r 10e3 mirror_gain [expr {43*$ratio}] choke_r 15.33 head_v 0.2]
     spice_run  $name bias standin_mirror.spice $p
     spice_case $name $name [expect_bias $p]
 }

@@ -11,12 +11,4 @@ Rin    rfin  vss  {input_r} noisy={input_noisy}
 * Noiseless gain to the mixer pin
 Eout   out   vss  rfin vss  {output_gain}
 Rabove above vss  1k
-
-XIN    vdd vss  standin_device
 .ends dulna_analog
-
-* Diode-connected kit NMOS on its own nodes, so it adds no signal or noise
-.subckt standin_device vdd vss
-XM1   vdd vdd src vss  sg13_lv_nmos w=10u l=0.13u ng=1
-Rsrc  src vss  2k
-.ends standin_device

@@ -47,13 +47,8 @@ Eout  out   vss  tank vss  1
 Vabove above vss {above_level}
 
 * ----------------------------------------------------------------------------
-* Device read by the benches
+* Gate residuals
 * ----------------------------------------------------------------------------
-XIN   vdd vss  standin_device
+Evbn  vbn   vss  rfin vss  {vbn_share}
+Eiref iref  vss  rfin vss  {iref_share}
 .ends dulna_analog
-
-* Diode-connected kit NMOS on its own nodes, so it adds no signal or noise
-.subckt standin_device vdd vss
-XM1   vdd vdd src vss  sg13_lv_nmos w=10u l=0.13u ng=1
-Rsrc  src vss  2k
-.ends standin_device
