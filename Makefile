@@ -12,7 +12,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/dulna_cal_cosim.so
 COSIM_RTL := rtl/dulna_cal_cosim.sv rtl/dulna_cal.sv
 
-.PHONY: all sim cal cosim test signoff layout drc lvs pex model sweep clean
+.PHONY: all sim cal cosim test signoff layout drc lvs pex crossings model sweep clean
 
 all: cosim
 
@@ -20,13 +20,13 @@ all: cosim
 # Transistor benches at one operating condition
 # ----------------------------------------------------------------------------
 
-sim:
+sim: layout
 	@options=$$(tclsh scripts/conditions.tcl "$(CORNER)" "$(VDD)" "$(TEMP)") || exit 2; \
 	$(SIGNOFF) sim $(CONFIG) ac s11 stab noise $$options -j 4 --out build/sim
 
 # One start-up transient, no mismatch samples. The deck's own summary line
 # is printed last, so the result does not hide in the figure list.
-cal: cosim
+cal: cosim layout
 	@options=$$(tclsh scripts/conditions.tcl "$(CORNER)" "$(VDD)" "$(TEMP)") || exit 2; \
 	rm -rf build/cal; status=0; \
 	$(SIGNOFF) sim $(CONFIG) cal $$options --samples 0 --out build/cal || status=$$?; \
@@ -62,14 +62,92 @@ $(COSIM_LIB): $(COSIM_RTL)
 test: cosim
 	tclsh tests/run.tcl
 
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+# Magic writes each GDS and its Magic view, then extblock.py adds the EXTBlock
+# that Magic leaves off rppd. Magic exits 0 when its script stops on an
+# error, so the rule checks that the GDS was written.
+
+export PDK_ROOT ?= /opt/pdk
+PYTHON    ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN     := dulna_input dulna_bank
+LAYOUTS   := $(DRAWN:%=build/layout/%.gds)
+EXTRACTED := $(DRAWN:%=build/layout/%.merged.spice)
+
+layout: $(LAYOUTS) $(EXTRACTED)
+
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl layout/extblock.py
+	rm -rf $@ build/layout/$*
+	mkdir -p build/layout
+	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 \
+	    || { cat build/layout/$*.log; exit 1; }
+	test -f $@ || { cat build/layout/$*.log; exit 1; }
+	$(PYTHON) layout/extblock.py $@
+
+# Signoff's extraction with capacitance only, as the whole-circuit benches
+# simulate it, with equal fingers merged
+build/layout/%.merged.spice: build/layout/%.gds layout/merge_fingers.tcl
+	$(SIGNOFF) extract layout/extract.toml $* > build/layout/$*.extract.log 2>&1 \
+	    || { cat build/layout/$*.extract.log; exit 1; }
+	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
+
+# Magic's own DRC on each cell's Magic view, then the project's rule script
+# (LU.b and wide-line spacing) on the GDS
+drc: layout
+	@errors=0; \
+	for cell in $(DRAWN); do \
+	    CELL=$$cell $(MAGIC) layout/drc.tcl < /dev/null > build/layout/$$cell.drc.log 2>&1 \
+	        || { cat build/layout/$$cell.drc.log; exit 1; }; \
+	    line=$$(grep "^$$cell: magic_drc_errors = " build/layout/$$cell.drc.log) \
+	        || { cat build/layout/$$cell.drc.log; exit 1; }; \
+	    grep "^$$cell: .* x " build/layout/$$cell.drc.log || true; \
+	    echo "$$line"; \
+	    errors=$$((errors + $${line##* })); \
+	done; \
+	tclsh layout/rules.tcl > build/layout/rules.log 2>&1 || { cat build/layout/rules.log; exit 1; }; \
+	grep "_violations = " build/layout/rules.log; \
+	own=$$(awk '/_violations = / { sum += $$3 } END { print sum }' build/layout/rules.log); \
+	[ "$$errors" -eq 0 ] && [ "$$own" -eq 0 ]
+
+# Signoff's extraction and netgen match, one cell at a time
+lvs: layout
+	@for cell in $(DRAWN); do \
+	    $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+	    echo "$$cell: layout matches the schematic"; \
+	done
+
+# ac, s11 and noise on the extracted core at one condition, as make sim
+pex: layout cosim
+	@options=$$(tclsh scripts/conditions.tcl "$(CORNER)" "$(VDD)" "$(TEMP)") || exit 2; \
+	$(SIGNOFF) sim $(CONFIG) ac s11 noise $$options -j 3 --out build/pex
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI
+# ----------------------------------------------------------------------------
+# The shortest bench of each block at the three crossings, then one start-up
+# transient at the crossing with the least noise margin. Every figure is
+# printed before a missed row sets the exit status.
+
+CROSSINGS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
+
+crossings: layout cosim
+	@status=0; \
+	$(SIGNOFF) sim crossings/dulna_crossings.toml ac s11 noise bias detpath \
+	    --corner $(CROSSINGS) -j 6 --out build/crossings || status=$$?; \
+	$(SIGNOFF) sim crossings/dulna_crossings.toml cal --corner ff_hot_low \
+	    --samples 0 --out build/crossings_cal || status=$$?; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Not built yet
 # ----------------------------------------------------------------------------
 
-layout drc lvs pex model sweep:
+model sweep:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 1
 
 clean:

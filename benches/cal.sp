@@ -44,8 +44,10 @@ XDUT   rfin out iref code3 code2 code1 code0 det_reset track strobe above vdd 0 
 set num_threads=1
 save v(out) v(rfin) v(done) v(enable) v(code3) v(code2) v(code1) v(code0)
 * Trapezoidal integration: gear at a 20 ps step damps the 2.44 GHz tank and
-* reads the gain about 1 dB low.
-tran 10p 1095n 0 20p
+* reads the gain about 1 dB low. The trapezoidal rule lowers the tank's
+* resonance by about (2 pi f h)^2/12, which is 0.8% at a 20 ps step and
+* moved the calibration a code high. At 14 ps it is 0.4%.
+tran 10p 1095n 0 14p
 
 * Calibration time and final code
 let half = vdd/2
@@ -77,8 +79,10 @@ echo "cal_time_ns = $&cal_time_ns"
 echo "code = $&final_code"
 echo "gain_db = $&gain_db"
 
-* Centre of the final code and of the reset code, same sample
-alterparam force_code = $&final_code
+* Centre of the final code and of the reset code, same sample. The code is
+* kept as a variable, since the transient's vectors go with its plot.
+set calibrated_code = $&final_code
+alterparam force_code = $calibrated_code
 reset
 ac lin 281 1.8e9 3.2e9
 let gain = db(v(out)/v(rfin))
@@ -88,7 +92,7 @@ let fc_ghz = centre/1e9
 let fc_error_pct = abs(centre/2.44e9 - 1)*100
 echo "fc_ghz = $&fc_ghz"
 echo "fc_error_pct = $&fc_error_pct"
-echo "calibrated: code $&final_code, centre $&fc_ghz GHz, $&fc_error_pct % from 2.44 GHz"
+echo "calibrated: code $calibrated_code, centre $&fc_ghz GHz, $&fc_error_pct % from 2.44 GHz"
 alterparam force_code = 7
 reset
 ac lin 281 1.8e9 3.2e9

@@ -1,62 +1,71 @@
-dulna detector path, envelope to decision
+dulna detector path under the calibration logic
 * ============================================================================
 * detpath.sp                 detector, track-and-hold and comparator bench
 * ============================================================================
-.param amp_high=63m
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/cal_digital.inc
+.param force_code=-1
+.csparam vdd={vdd}
+.csparam vmid={vdd/2}
+
+* ----------------------------------------------------------------------------
+* Tank amplitude of each code slot, in volts
+* ----------------------------------------------------------------------------
+* Pass 1: idle start and code-0 sample (0, 1), decision and same level
+* (1 to 3), hold-node coupling on a fall and a rise (4 to 7), settling
+* after a step down and a step up (5 to 8). Codes 9 to 15 are not measured.
+* Pass 2 changes codes 1 and 2 to levels 3 mV apart at vdet.
+.param amp0=60m  amp1=60m  amp2=63m  amp3=63m
+.param amp4=55m  amp5=20m  amp6=20m  amp7=55m
+.param amp8=55m  amp9=40m  amp10=40m amp11=40m
+.param amp12=40m amp13=40m amp14=40m amp15=40m
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-* The three blocks have their own source, so idle_ua and cal_ua leave out
-* the bias replica and the standard cells.
+* The three blocks have their own source, so cal_ua and idle_ua leave out
+* the input stage, the reference and the standard cells.
 Vblk  vdd_blk 0 {vdd}
 Vaux  vdd     0 {vdd}
 
 * ----------------------------------------------------------------------------
-* vbn replica
+* Bias from the input stage
 * ----------------------------------------------------------------------------
-Iref  pbias 0 50u
-XPM0  pbias pbias vdd  vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XPM1  vbn   pbias vdd  vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-* Copy of dulna_input's M3 with its 506 ohm source resistor
-XM3   vbn   vbn   src3 0   sg13_lv_nmos w=6u  l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XR3   src3  0     0    rppd w=2u l=3.64u
-XCG1  vbn   0     cap_cmim w=58u l=58u
+XREF  iref    vdd  0                  dulna_iref_source
+XIN   rfin    coil iref vbn 0         dulna_input
+XL1   rfin    0                       dulna_choke
+XL2   vdd     coil                    dulna_coil
+
+* ----------------------------------------------------------------------------
+* Clock, reset and pins
+* ----------------------------------------------------------------------------
+* 50 MHz, rising edges at 5 ns + k x 20 ns. Enable rises after the edge at
+* 25 ns, so the scan starts at 85 ns with track and code 0.
+Vclk  clk_in 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+Vrst  rst_n  0 pwl(0 0 12n 0 12.1n {vdd})
+Ven   enable 0 pwl(0 0 30n 0 30.1n {vdd})
+Vovr  ovr    0 0
+Vovr3 ovr3   0 0
+Vovr2 ovr2   0 0
+Vovr1 ovr1   0 0
+Vovr0 ovr0   0 0
+
+XLOGIC clk_in enable rst_n ovr ovr3 ovr2 ovr1 ovr0 above
++      code3 code2 code1 code0 det_reset track strobe done vdd 0 dulna_cal_io
 
 * ----------------------------------------------------------------------------
 * Tank
 * ----------------------------------------------------------------------------
-* Amplitude per code slot. Each change lands 0.4 ns after the slot edge,
-* after track has fallen. The tone is off while idle, which only saves time.
-Vamp  amp 0 pwl
-+ 0n 0 95n 0 96n 60m 160.4n 60m 160.5n 60m 220.4n 60m 220.5n 60m 280.4n 60m
-+ 280.5n {amp_high} 340.4n {amp_high} 340.5n 60m 400.4n 60m 400.5n 40m
-+ 460.4n 40m 460.5n 63m 635n 63m 636n 0
-Brf   rf  0 V = {vdd} + v(amp)*sin(2*3.14159265*2.44e9*time)
-Rtank rf  tank 250
-
-* ----------------------------------------------------------------------------
-* Phase signals
-* ----------------------------------------------------------------------------
-* Slots of 60 ns from 100 ns: reset, settle for 30 ns, strobe, track if kept.
-* Slots 0, 1 and 3 are kept. Slot 6 stays in settle for 160 ns, then idle.
-Vrst  reset_src 0 pwl
-+ 0n {vdd} 110n {vdd} 110.1n 0 160n 0 160.1n {vdd} 170n {vdd} 170.1n 0 220n 0
-+ 220.1n {vdd} 230n {vdd} 230.1n 0 280n 0 280.1n {vdd} 290n {vdd} 290.1n 0
-+ 340n 0 340.1n {vdd} 350n {vdd} 350.1n 0 400n 0 400.1n {vdd} 410n {vdd}
-+ 410.1n 0 460n 0 460.1n {vdd} 470n {vdd} 470.1n 0 630n 0 630.1n {vdd}
-Vstb  strobe_src 0 pwl
-+ 0n 0 140n 0 140.1n {vdd} 150n {vdd} 150.1n 0 200n 0 200.1n {vdd} 210n {vdd}
-+ 210.1n 0 260n 0 260.1n {vdd} 270n {vdd} 270.1n 0 320n 0 320.1n {vdd}
-+ 330n {vdd} 330.1n 0 380n 0 380.1n {vdd} 390n {vdd} 390.1n 0 440n 0
-+ 440.1n {vdd} 450n {vdd} 450.1n 0 500n 0 500.1n {vdd} 510n {vdd} 510.1n 0
-Vtrk  track_src 0 pwl
-+ 0n 0 150n 0 150.1n {vdd} 160n {vdd} 160.1n 0 210n 0 210.1n {vdd} 220n {vdd}
-+ 220.1n 0 330n 0 330.1n {vdd} 340n {vdd} 340.1n 0
-XDLY  reset_dly  reset_src  vdd 0 sg13g2_dlygate4sd3_1
-XBR   det_reset  reset_dly  vdd 0 sg13g2_buf_1
-XBS   strobe     strobe_src vdd 0 sg13g2_buf_1
-XBT   track      track_src  vdd 0 sg13g2_buf_1
+* The amplitude follows the code pins as the bank would. The tone is off
+* while idle and after slot 9, which only saves time.
+Bcode code 0 V = (8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/{vdd}
+Bamp  amp  0 V = pwl(v(code),
++     0,{amp0},   1,{amp1},   2,{amp2},   3,{amp3},   4,{amp4},   5,{amp5},
++     6,{amp6},   7,{amp7},   8,{amp8},   9,{amp9},   10,{amp10}, 11,{amp11},
++     12,{amp12}, 13,{amp13}, 14,{amp14}, 15,{amp15})
+Vtone tone 0 pwl(0 0 80n 0 80.1n 1 625n 1 625.1n 0)
+Brf   rf   0 V = {vdd} + v(tone)*v(amp)*sin(2*3.14159265*2.44e9*time)
+Rtank rf   tank 250
 
 * ----------------------------------------------------------------------------
 * Blocks
@@ -64,67 +73,131 @@ XBT   track      track_src  vdd 0 sg13g2_buf_1
 XDET  tank det_reset vdet vbn vdd_blk 0 dulna_detector
 XTH   vdet track vbest vdd_blk 0 dulna_th
 XCMP  vdet vbest strobe above vdd_blk 0 dulna_comparator
-XLOAD above_load above vdd 0 sg13g2_buf_1
+
+* The hold node starts above every corner's vdet, as a stale level would
+.ic v(vbest)=0.75
 
 .options method=gear reltol=1e-4 rshunt=1e12 itl1=1000 srcsteps=100
 .control
 set num_threads=1
-save v(vdet) v(vbest) v(above) v(vdd) i(Vblk)
+save v(vdet) v(vbest) v(track) v(done) v(code) i(Vblk)
 
 * ----------------------------------------------------------------------------
-* Pass 1: 63 mV against 60 mV
+* Pass 1: the whole scan
 * ----------------------------------------------------------------------------
-tran 5p 760n 0 20p
-meas tran vdet0 avg v(vdet) from=139.59n to=140n
-meas tran vbest0 avg v(vbest) from=139.59n to=140n
-meas tran vdet1 avg v(vdet) from=199.59n to=200n
-meas tran vbest1 avg v(vbest) from=199.59n to=200n
-meas tran vdet2 avg v(vdet) from=259.59n to=260n
-meas tran vbest2 avg v(vbest) from=259.59n to=260n
-meas tran vdet3 avg v(vdet) from=319.59n to=320n
-meas tran vbest3 avg v(vbest) from=319.59n to=320n
-meas tran vdet4 avg v(vdet) from=379.59n to=380n
-meas tran vbest4 avg v(vbest) from=379.59n to=380n
-meas tran vdet5 avg v(vdet) from=439.59n to=440n
-meas tran vbest5 avg v(vbest) from=439.59n to=440n
-meas tran vdet6 avg v(vdet) from=499.59n to=500n
-meas tran vbest6 avg v(vbest) from=499.59n to=500n
-meas tran vdet_final avg v(vdet) from=610n to=630n
-meas tran vdet_ripple pp v(vdet) from=610n to=630n
-meas tran current_cal avg i(Vblk) from=220n to=400n
-meas tran current_idle avg i(Vblk) from=700n to=760n
-let vdet_minus_vbest_mv = (vdet2 - vbest2)*1000
-let first_vdet_minus_vbest_mv = (vdet1 - vbest1)*1000
-let decision_mv = (vdet3 - vdet2)*1000
-let settle_mv = (vdet6 - vdet_final)*1000
-let ripple_mv = vdet_ripple*1000
+tran 5p 1200n 0 20p
+
+* Slot k starts when track rises with code 0, plus k x 60 ns
+meas tran scan_start when v(track)=vmid rise=1
+meas tran done_at when v(done)=vmid rise=1
+let slot = 60n
+
+* Levels over five RF periods before each strobe
+let vdet_strobe = vector(9)
+let vbest_strobe = vector(9)
+let k = 0
+while k < 9
+  let window_end = scan_start + k*slot + 40n
+  let window_start = window_end - 5/2.44e9
+  meas tran vdet_at avg v(vdet) from=$&window_start to=$&window_end
+  meas tran vbest_at avg v(vbest) from=$&window_start to=$&window_end
+  let vdet_strobe[k] = vdet_at
+  let vbest_strobe[k] = vbest_at
+  let k = k + 1
+end
+
+* Block current over slots 1 to 8, and from 100 ns after done
+let cal_from = scan_start + slot
+let cal_to = scan_start + 9*slot
+let idle_from = done_at + 100n
+let idle_to = done_at + 150n
+meas tran current_cal avg i(Vblk) from=$&cal_from to=$&cal_to
+meas tran current_idle avg i(Vblk) from=$&idle_from to=$&idle_to
+meas tran final_code find v(code) at=$&idle_to
+
+let code0_sample_mv = (vbest_strobe[1] - vdet_strobe[1])*1000
+let decision_mv = (vdet_strobe[2] - vdet_strobe[1])*1000
+let vdet_minus_vbest_mv = (vdet_strobe[3] - vbest_strobe[3])*1000
+let coupling_fall = (vbest_strobe[5] - vbest_strobe[4])/(vdet_strobe[5] - vdet_strobe[4])
+let coupling_rise = (vbest_strobe[7] - vbest_strobe[6])/(vdet_strobe[7] - vdet_strobe[6])
+let settle_down_mv = (vdet_strobe[5] - vdet_strobe[6])*1000
+let settle_mv = (vdet_strobe[7] - vdet_strobe[8])*1000
+let scan_ns = (done_at - scan_start)/1n
 let cal_ua = -current_cal*1e6
 let idle_ua = -current_idle*1e6
-echo "vdet_minus_vbest_mv = $&vdet_minus_vbest_mv"
-echo "first_vdet_minus_vbest_mv = $&first_vdet_minus_vbest_mv"
+let code = floor(final_code + 0.5)
+echo "code0_sample_mv = $&code0_sample_mv"
 echo "decision_mv = $&decision_mv"
+echo "vdet_minus_vbest_mv = $&vdet_minus_vbest_mv"
+echo "coupling_fall = $&coupling_fall"
+echo "coupling_rise = $&coupling_rise"
+echo "settle_down_mv = $&settle_down_mv"
 echo "settle_mv = $&settle_mv"
-echo "ripple_mv = $&ripple_mv"
+echo "scan_ns = $&scan_ns"
 echo "cal_ua = $&cal_ua"
 echo "idle_ua = $&idle_ua"
+echo "code = $&code"
+
+* Level step of pass 2, kept before linearize leaves this plot
+let amp_step = 0.06*(1 + 0.05*3/decision_mv)
+set amp_step = "$&amp_step"
+
+* Ripple over 19 ns before the strobe of slot 3, 60 ns into its level: the
+* largest peak-to-peak swing within one RF period, so that the settling
+* tail, which detector_settling holds, does not count as ripple
+let ripple_from = floor((scan_start + 3*slot + 20n)/5p)
+let ripple_blocks = floor(19n/(82*5p))
+set ripple_from = "$&ripple_from"
+set ripple_blocks = "$&ripple_blocks"
+linearize v(vdet)
+let ripple_from = $ripple_from
+let vdet_ripple = 0
+let k = 0
+while k < $ripple_blocks
+  let from = ripple_from + 82*k
+  let swing = vecmax(v(vdet)[from, from + 81]) - vecmin(v(vdet)[from, from + 81])
+  if swing > vdet_ripple
+    let vdet_ripple = swing
+  end
+  let k = k + 1
+end
+let ripple_mv = vdet_ripple*1000
+echo "ripple_mv = $&ripple_mv"
 
 * ----------------------------------------------------------------------------
-* Pass 2: amplitudes 3 mV apart at vdet
+* Pass 2: levels 3 mV apart, up then down
 * ----------------------------------------------------------------------------
-* The high amplitude is scaled from pass 1; vdet is close to linear over 5%
-let amp_step = 0.06*(1 + 0.05*3/decision_mv)
-alterparam amp_high = $&amp_step
+* Code 1 is raised from 60 mV so that vdet steps by 3 mV, scaled from the
+* 5% of pass 1 (vdet is close to linear over 5%). Code 2 returns to 60 mV.
+* The logic's own track pulse at the end of each slot is the decision.
+* reset drops the save list, so it is given again.
+alterparam amp1 = $amp_step
+alterparam amp2 = 0.06
 reset
-tran 5p 390n 0 20p
-meas tran vdet_low avg v(vdet) from=259.59n to=260n
-meas tran vdet_high avg v(vdet) from=319.59n to=320n
-meas tran above_slot3 find v(above) at=329.9n
-meas tran above_slot4 find v(above) at=389.9n
-meas tran supply find v(vdd) at=389.9n
-let step_mv = (vdet_high - vdet_low)*1000
-let above_up = above_slot3 gt 0.5*supply
-let above_down = above_slot4 gt 0.5*supply
-echo "step_mv = $&step_mv"
+save v(vdet) v(vbest) v(track)
+tran 5p 270n 0 20p
+meas tran scan_start when v(track)=vmid rise=1
+
+* Comparator input at the strobes of slots 1 and 2, and the logic's track
+* pulse that follows each
+let up_to = scan_start + 100n
+let up_from = up_to - 5/2.44e9
+let down_to = up_to + 60n
+let down_from = up_from + 60n
+let up_at = scan_start + 115n
+let down_at = scan_start + 175n
+meas tran vdet_up avg v(vdet) from=$&up_from to=$&up_to
+meas tran vbest_up avg v(vbest) from=$&up_from to=$&up_to
+meas tran vdet_down avg v(vdet) from=$&down_from to=$&down_to
+meas tran vbest_down avg v(vbest) from=$&down_from to=$&down_to
+meas tran track_up find v(track) at=$&up_at
+meas tran track_down find v(track) at=$&down_at
+let step_up_mv = (vdet_up - vbest_up)*1000
+let step_down_mv = (vdet_down - vbest_down)*1000
+let above_up = track_up gt vmid
+let above_down = track_down gt vmid
+echo "step_up_mv = $&step_up_mv"
+echo "step_down_mv = $&step_down_mv"
 echo "above_up = $&above_up"
 echo "above_down = $&above_down"
 rusage time totaltime

@@ -7,7 +7,7 @@
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
 * Sets the centre near 2.44 GHz at code 7 with the other tank loads
-XCF   tank vss  cap_cmim w=31u l=31u
+XCF   tank vss  cap_cmim w=29.6u l=29.6u
 
 * ----------------------------------------------------------------------------
 * Binary branches
@@ -55,12 +55,4 @@ XP2   codeb2 code2 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p pd
 XN3   codeb3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p pd=1.68u ps=1.68u
 XP3   codeb3 code3 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p pd=2.68u ps=2.68u
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-Cw_tank  tank vss  30f
-Cw_b0    b0   vss  1f
-Cw_b1    b1   vss  2f
-Cw_b2    b2   vss  3f
-Cw_b3    b3   vss  5f
 .ends dulna_bank

@@ -15,45 +15,53 @@ XRBR  pbias     vss       vss rppd w=0.5u l=624u
 * ----------------------------------------------------------------------------
 * Preamp, first stage
 * ----------------------------------------------------------------------------
-* Tails mirror the reference four times: 8 uA each stage
-XPA0  amp1_src  pbias     vdd       vdd sg13_lv_pmos w=16u  l=2u    ng=4  as=4.24p ad=3.04p ps=26.12u pd=17.52u
-* 400 um2 each: 0.16 mV sigma of the pair; 2.5 um keeps the threshold low
-* enough for vdet up to 0.7 V at ff_cold
-XPA1  casc_n    vdet      amp1_src  vdd sg13_lv_pmos w=160u l=2.5u  ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-XPA2  casc_p    vbest     amp1_src  vdd sg13_lv_pmos w=160u l=2.5u  ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+* Tails mirror the reference eight times: 16 uA each stage
+XPA0  amp1_src  pbias     vdd       vdd sg13_lv_pmos w=32u  l=2u    ng=8  as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* 256 um2 each: 0.19 mV sigma of the pair. The gate charge that goes to a
+* source following vdet is what moves the held vbest, so the pair is wide
+* and short, in weak inversion, where little of it goes there, and each
+* source has 1 kohm of degeneration, so it follows vdet less.
+XPA1  casc_n    vdet      src_n     vdd sg13_lv_pmos w=512u l=0.5u  ng=32 as=102.1p ad=97.28p ps=556.8u pd=524.2u
+XPA2  casc_p    vbest     src_p     vdd sg13_lv_pmos w=512u l=0.5u  ng=32 as=102.1p ad=97.28p ps=556.8u pd=524.2u
+XRS1  src_n     amp1_src  vss rppd w=4u l=16u
+XRS2  src_p     amp1_src  vss rppd w=4u l=16u
 * Cascodes, gates on vss: the output swing must not reach vbest through the
-* gate-drain capacitance of XPA2 (0.45 pF), or the held vbest would follow it
-XPC1  amp1_n    vss       casc_n    vdd sg13_lv_pmos w=40u  l=0.3u  ng=4  as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XPC2  amp1_p    vss       casc_p    vdd sg13_lv_pmos w=40u  l=0.3u  ng=4  as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* 50 kohm, 193 um2 each: 0.2 V drop, below the cascode sources, gain 5.5.
-* Their 0.14% sigma adds 0.08 mV at the input.
-XRA1  amp1_n    vss       vss rppd w=1u l=193u
-XRA2  amp1_p    vss       vss rppd w=1u l=193u
+* gate-drain capacitance of XPA2, or the held vbest would follow it. Each
+* sits in its own n-well tied to its source. Without body effect its source
+* settles 0.1 V lower, which leaves the pair 0.1 V of VDS at vdet = 0.09 V.
+XPC1  amp1_n    vss       casc_n    casc_n sg13_lv_pmos w=40u  l=0.3u  ng=4  as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XPC2  amp1_p    vss       casc_p    casc_p sg13_lv_pmos w=40u  l=0.3u  ng=4  as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* 30 kohm: 0.24 V drop, below the cascode sources, gain 6 at tt. The stage
+* settles in a few nanoseconds after a strobe or a stale held level. 260 um2
+* each, so their mismatch adds 0.05 mV at the input.
+XRA1  amp1_n    vss       vss rppd w=1.5u l=173.5u
+XRA2  amp1_p    vss       vss rppd w=1.5u l=173.5u
 
 * ----------------------------------------------------------------------------
 * Preamp, second stage
 * ----------------------------------------------------------------------------
 * Divides the latch offset by the gain of both stages and takes the latch kick.
-* 64 um2 pair: its 0.4 mV sigma is divided by the first-stage gain.
-XPB0  amp2_src  pbias     vdd       vdd sg13_lv_pmos w=16u  l=2u    ng=4  as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XPB1  amp2_n    amp1_n    amp2_src  vdd sg13_lv_pmos w=32u  l=2u    ng=4  as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XPB2  amp2_p    amp1_p    amp2_src  vdd sg13_lv_pmos w=32u  l=2u    ng=4  as=8.48p ad=6.08p ps=50.12u pd=33.52u
-* 60 kohm: 0.25 V at the latch inputs, gain 4.6
-XRB1  amp2_n    vss       vss rppd w=1u l=232u
-XRB2  amp2_p    vss       vss rppd w=1u l=232u
+* 48 um2 pair: its 0.45 mV sigma is divided by the first-stage gain.
+XPB0  amp2_src  pbias     vdd       vdd sg13_lv_pmos w=32u  l=2u    ng=8  as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XPB1  amp2_n    amp1_n    amp2_src  vdd sg13_lv_pmos w=48u  l=1u    ng=6  as=11.52p ad=9.12p ps=66.88u pd=50.28u
+XPB2  amp2_p    amp1_p    amp2_src  vdd sg13_lv_pmos w=48u  l=1u    ng=6  as=11.52p ad=9.12p ps=66.88u pd=50.28u
+* 31 kohm: 0.25 V at the latch inputs
+XRB1  amp2_n    vss       vss rppd w=1u l=120.6u
+XRB2  amp2_p    vss       vss rppd w=1u l=120.6u
 
 * ----------------------------------------------------------------------------
 * StrongARM latch
 * ----------------------------------------------------------------------------
 * PMOS input, since the preamp outputs sit near 0.25 V. Outputs reset low.
-* 16 um2 inputs: 0.8 mV sigma, 0.03 mV after the preamp gain of 25.
+* 4 um2 inputs: 1.6 mV sigma, 0.05 mV after the preamp gain of 33. Small
+* inputs also keep the kick at each strobe edge off the preamp outputs.
 * Latch and reset devices are near minimum size.
 XPCK  strobe_b  strobe    vdd       vdd sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNCK  strobe_b  strobe    vss       vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPLT  latch_src strobe_b  vdd       vdd sg13_lv_pmos w=8u   l=0.13u ng=2  as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * amp2_p falls when vdet is above vbest, so its side wins and latch_a rises
-XPLA  node_a    amp2_p    latch_src vdd sg13_lv_pmos w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XPLB  node_b    amp2_n    latch_src vdd sg13_lv_pmos w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XPLA  node_a    amp2_p    latch_src vdd sg13_lv_pmos w=8u   l=0.5u  ng=2  as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XPLB  node_b    amp2_n    latch_src vdd sg13_lv_pmos w=8u   l=0.5u  ng=2  as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XPXA  latch_a   latch_b   node_a    vdd sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPXB  latch_b   latch_a   node_b    vdd sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNXA  latch_a   latch_b   vss       vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -52,8 +52,9 @@ XCBI  bias       vss       cap_cmim w=10u    l=10u
 XCRO  rect_out   vss       cap_cmim w=5.77u  l=5.77u
 * Sleep switch: 4 um, a few millivolts at the tail current
 XNT1S common     awake     tail1  vss sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* One finger of the input-stage mirror
-XNT1  tail1      vbn       vss    vss sg13_lv_nmos w=6u   l=0.4u  ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* Copy of the input stage's M3 with its choke-drop replica: 50 uA
+XNT1  tail1      vbn       src1   vss sg13_lv_nmos w=4u   l=0.3u  ng=1 as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XRT1  src1       vss       vss rppd w=2u l=5u
 
 * ----------------------------------------------------------------------------
 * Envelope gain stage
@@ -66,7 +67,8 @@ XNGB  gain_out   gate_ref  deg_b  vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad
 XRDA  deg_a      tail2_top vss rppd w=1u l=5.6u
 XRDB  deg_b      tail2_top vss rppd w=1u l=5.6u
 XNT2S tail2_top  awake     tail2  vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNT2  tail2      vbn       vss    vss sg13_lv_nmos w=6u l=0.4u  ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNT2  tail2      vbn       src2   vss sg13_lv_nmos w=4u l=0.3u  ng=1 as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XRT2  src2       vss       vss rppd w=2u l=5u
 * Supply switch, 20 mV drop: without it stage 2 would feed the sleeping output
 XPST  stage_top  asleep    vdd    vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 14 kohm: 0.45 V drop at the ss corners
@@ -82,7 +84,10 @@ XNGR  gain_out   asleep    vss    vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad
 * capacitor while tracking
 XNOF  vdd        gain_out  vdet   vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XNT3S vdet       awake     tail3  vss sg13_lv_nmos w=8u  l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XNT3  tail3      vbn       vss    vss sg13_lv_nmos w=12u l=0.4u  ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* Four copies of M3, 200 uA, so vdet follows a new level within the
+* 10 ns track phase against 6 pF of hold and filter capacitance
+XNT3  tail3      vbn       src3   vss sg13_lv_nmos w=16u l=0.3u  ng=4 as=4.4p  ad=3.2p  ps=33.2u  pd=24.8u
+XRT3  src3       vss       vss rppd w=8u l=5u
 * Idle: vdet is held at vss
 XNRS  vdet       asleep    vss    vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -31,10 +31,9 @@ XR3  src3 vss vss  rppd w=2u l=5u
 * ----------------------------------------------------------------------------
 * Gate decoupling
 * ----------------------------------------------------------------------------
-* The kit's MIM procedure draws at most 30 um a side, so each gate capacitor
-* is a set of 30 um MIMs (1.37 pF each). CG1 is 8.2 pF, about 11 Cgs of M1
-* (the gate keeps 4 to 9% of the source swing); CG2 is 5.5 pF, about 11 Cgs
-* of M2.
+* Each gate capacitor is a set of 30 um MIMs (1.37 pF each), as drawn. CG1
+* is 8.2 pF, about 11 Cgs of M1, and the extracted gate keeps 8 to 11% of
+* the source swing over the corners. CG2 is 5.5 pF, about 11 Cgs of M2.
 XCG1A vbn  vss  cap_cmim w=30u l=30u
 XCG1B vbn  vss  cap_cmim w=30u l=30u
 XCG1C vbn  vss  cap_cmim w=30u l=30u
@@ -45,13 +44,4 @@ XCG2A iref vss  cap_cmim w=30u l=30u
 XCG2B iref vss  cap_cmim w=30u l=30u
 XCG2C iref vss  cap_cmim w=30u l=30u
 XCG2D iref vss  cap_cmim w=30u l=30u
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-Cw_rfin  rfin vss  30f
-Cw_casc  casc vss  15f
-Cw_tank  tank vss  20f
-Cw_vbn   vbn  vss  5f
-Cw_iref  iref vss  5f
 .ends dulna_input

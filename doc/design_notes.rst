@@ -2,9 +2,10 @@
 Design notes
 ============
 
-Each note below records a design failure met while the first cut was built:
-what failed, its cause and the fix. Figures come from schematic runs at the
-corner named.
+Each note below records a design failure met while the circuit and the
+drawn core were built: what failed, its cause and the fix. Figures come from
+schematic runs at the corner named unless a note says that they come from an
+extracted cell.
 
 1. Tank centred at 3.18 GHz
 ===========================
@@ -116,3 +117,194 @@ comparator's large preamp input loads the hold node for longer than the
 0.06 mV. A trial bench that held track high through the whole code-0 slot
 brought the error to -0.03 mV. That needs a change in dulna_cal and is open
 in signoff/pending.
+
+11. Noise margin at the crossings
+=================================
+
+At 1.5 mA the noise figure reached 5.96 dB at ff, 1.08 V, 105 C with bcs
+passives (schematic), 0.04 dB inside the limit before any layout. The input
+current was raised to about 2.1 mA at tt by a finger ratio of 50 between M1
+and M3 (M1 at 4 um fingers, 0.3 um). M1's lower VDS costs about 14% of
+current, so the current ratio is about 43. The noise figure is now 4.76 dB at
+that crossing, the worst of seven conditions.
+
+12. Transconductance against temperature and S11
+================================================
+
+Near weak inversion M1's gm fell by a third from cold to hot, so a width
+large enough for 20 mS hot put 1/gm near 31 ohm cold and S11 toward -12 dB at
+ff_cold with wcs passives. Shorter, narrower fingers at 0.3 um keep M1 in
+moderate inversion, where gm moves less with temperature. The schematic gives
+S11 of -13.0 dB or lower at every corner and crossing.
+
+13. Reference stack over 0.90 V at ss_cold
+==========================================
+
+With the higher mirror ratio, M2's VGS rose while M4's did not, and the
+larger replica resistor lifted M3's source, so V(iref) reached about 0.92 V
+at ss_cold. M4 is now 480 um wide at 4 um (24 fingers), deeper in weak
+inversion, and V(iref) is 0.883 V there.
+
+14. Gate MIMs larger than the generator draws
+=============================================
+
+The kit's Magic MIM procedure stops at 30 um a side unless its limits are
+raised, so a single 58 um MIM could not be placed without overriding it.
+CG1 and CG2 are sets of 30 um units (six and four). The fixed MIM of the
+bank is drawn with the limits raised to the rule's 75 um.
+
+15. Mirror error with mismatch
+==============================
+
+Eight fixed-seed mismatch samples at tt put M1's current between -4.7% and
++5.8% of 43 times the reference (bias, sigma 3.8%), inside the 10% row. The
+row ``mirror_error_mismatch`` keeps it.
+
+16. Tuning range after the bank was drawn
+=========================================
+
+With the extracted bank the range at tt moved from +6.9/-9.3% to +5.7/-9.1%
+(ac, tt, extracted bank with resistance, schematic input stage). The drawn
+tank bus, bands and switch straps carry more capacitance than the 30 fF
+estimate. The fixed MIM was cut from 31 um to 30.3 um a side, which gives
++8.1/-7.6% at tt and leaves 3.9% above 2.44 GHz at ss_cold and 3.1% below it
+at ff_cold (ac, extracted bank with capacitance only).
+
+17. Calibration run past its CPU budget on the extracted core
+=============================================================
+
+With the bank extracted with wire resistance (1306 resistors), one
+calibration run took 341 s of CPU at tt, and 194 s with capacitance only, with
+the input stage still schematic. With both cells extracted with capacitance
+only it took 337 s, because Magic writes every finger as its own transistor
+(109 in the input stage, 68 in the bank). The whole-circuit configuration
+now extracts both cells with capacitance only, and ``make layout`` writes
+each netlist back with its equal fingers as one instance of the kit device
+with m set to their count (``layout/merge_fingers.tcl``). The kit scales
+mismatch with m, and ac and noise at tt give the same figures to the last
+printed digit (gain 17.874 dB, noise figure 3.556 dB) on both netlists. The
+run now takes 169 s. The cells' own configurations keep wire resistance: it
+cost 0.28 dB of gain at tt in ``ac`` with the bank alone (17.43 against
+17.71 dB) and about 3% of y21 in the input stage.
+
+18. Calibrated code lost after the transient
+============================================
+
+The start-up bench printed an empty code in its summary line, because the
+final code was a vector of the transient's plot, which the centre run
+replaces. The code is now copied into a variable before the reset.
+
+19. Magic DRC from the GDS
+==========================
+
+Magic's DRC read from the written GDS reported 20 MIM.e errors on the bank
+(MIM spacing to unrelated Metal6) where the kit's KLayout deck reports none.
+Read back from GDS, the generated MIM cells lose the layer distinctions that
+the generator drew. Each layout script now writes its Magic view beside the
+GDS, and ``make drc`` runs Magic's DRC on that view, which gives no error.
+
+20. Rules that the kit's deck does not measure
+==============================================
+
+The kit's KLayout deck checks LU.b on whole N+ areas against an octagonal
+reach, and it does not flag the gap between two lines that are both wide.
+The project's rule script measures every part of an N+ area outside a well
+against a round 20 um reach of a substrate tie, and every gap beside a wide
+line on Metal1 to Metal5 and TopMetal2, whether the other line is wide or
+not.
+
+21. Drawn input stage
+=====================
+
+The first drawing of the input stage put the cascode columns on every metal
+layer, which coupled 101 fF between the cascode node and tank and 39 fF to
+rfin. They now stay on Metal1, which gives 55 and 22 fF, and y21 at ss_hot
+rose to 21.07 mS (y21, extracted with resistance). The vbn gate bar fed from
+one end cost 0.8% of y21, so a Metal2 and Metal3 bus runs under each half of
+M1. M4's own Metal1 gate bar sat in series with CG2, so iref reaches CG2 over
+M4 on Metal2 and Metal3. Magic's DRC rejected the first plate wiring of the
+gate MIMs (TopMetal1 within 0.6 um of unrelated MIMs, TopMetal1 wider than
+30 um, plates closer than 1.64 um) while the kit's KLayout deck passed it.
+Each column of MIMs is now joined by its own TopMetal2 strap, as in the bank.
+
+22. Gate residual on the extracted input stage
+==============================================
+
+The share of the source swing on M1's gate rose from 9.3% on the schematic
+to 10.5% on the extracted input stage with capacitance only and 11.7% with
+wire resistance at ff_cold (ac). The row holds at 12%. Moving the vss port
+onto the Metal5 sheet under the MIMs did not change it (11.8%), so the vss
+return is not the cause.
+
+23. Calibration a code high in the transient
+============================================
+
+On the extracted core the calibration at tt kept code 5, whose centre is
+1.79% above 2.44 GHz, while ac puts code 6 closest (cal, tt). The detector
+gave 0.7 mV more for code 5 than for code 6. The trapezoidal rule at the
+20 ps maximum step resonates an LC tank low by about (2 pi f h)^2/12, 0.8% at
+2.44 GHz, so every code looked 0.8% lower in the transient than in ac. At a
+10 ps step the detector peaked at code 6, 8 mV above code 5. The step is now
+14 ps (0.4%), which keeps one calibration run inside its CPU budget.
+
+24. Comparator decisions that followed the previous strobe
+==========================================================
+
+With the decision path driven by the logic itself, the comparator rejected a
+level 3 mV up and kept one 3 mV down at tt (detpath, pass 2). Its preamp had
+large input gates on 50 to 60 kohm loads, so it took 10 to 30 ns to recover
+after a strobe or from a stale held level, and each decision followed the
+previous one. Each preamp stage now runs at 16 uA into about 30 kohm, and the
+latch inputs are 4 um2, which keeps the kick at each strobe off the preamp.
+
+25. Held level that followed VDET
+=================================
+
+The held level moved by 0.28 to 0.39 of VDET's movement (detpath, coupling
+figures), through the gate charge of the preamp pair, whose common source
+follows VDET. The pair now runs in weak inversion (512 um at 0.5 um) with
+1 kohm of source degeneration, and the hold capacitor is 4 pF. The coupling is
+0.04 to 0.07. The pair's cascodes have their bulk tied to their source,
+because the pair kept only 0.03 V of VDS at a VDET of 0.09 V. With 4 pF on the
+hold node the VDET side of the switch takes more than half of the switch's
+channel charge, so the dummy is 3.6 um and not half of the 8 um switch (a
+half-size dummy left 0.16 mV of pedestal). A 2 pF MIM on VDET filters the
+detector's ripple, which reached 0.24 mV at ff_cold.
+
+26. Detector tail current after the input stage changed
+=======================================================
+
+The detector's tails were single fingers of the first input stage's M3
+(6 um at 0.4 um, no source resistor). With the new M3 (4 um at 0.3 um over
+its choke-drop replica) the same vbn put the detector at 313 uA instead of
+about 200 uA at ss_hot, and the decision signal fell to 2.85 mV against 3 mV
+(detpath, ss_hot). The rectifier and gain-stage tails are now copies of the
+new M3 with its replica resistor (50 uA each), which gives 3.36 mV there. With
+the follower at two copies, VDET no longer followed a new level within the
+10 ns track phase at ss_cold (same level 0.28 mV against 0.2 mV), so the
+follower tail is four copies (200 uA).
+
+27. Detector start-up from sleep
+================================
+
+The detector settles within 0.1 mV only 88 to 105 ns after it wakes from
+sleep (detloop, final design), against the 50 ns of the code-0 slot that follow the release.
+Waking the tails lifts vbn through their gate-drain capacitance, and vbn
+recovers against the 8.2 pF of CG1 over about 40 ns, while VDET creeps with
+it. Three designs were run: the first cut's tails (32.8 to 102.9 ns), copies
+of the new M3 with a two-copy follower (58.6 to 90.2 ns), and the same with a
+four-copy follower (88.5 to 104.5 ns, kept for the tracking of note 26). The held code-0 level still lands
+within 0.5 mV of VDET at every corner (row code0_sample), since track stays
+high to the end of the slot, but VDET creeps on by a few tenths of a
+millivolt into code 1. The row stays unmet in ``signoff/pending``. A fix would
+keep the tails' drains from collapsing during sleep, or wake the detector a
+slot earlier from the logic.
+
+28. Bench traps in the decision-path benches
+============================================
+
+``reset`` in an ngspice control block drops the save list, and after it the
+name vdd resolved to the node vector, so an echo of a figure that used it
+printed a whole vector and failed. A one-period ``meas avg`` window snaps to
+time points and read up to 8% of false overshoot in the bias-step run, so
+detloop averages over whole periods of a linearised waveform.

@@ -3,14 +3,18 @@ Design review
 =============
 
 The architecture was reviewed before any circuit work by reviewers who had
-only the requirements and the architecture. A second reading of the
-architecture against the requirements added cases 7 and 8. The table below
-keeps each fault that was shown with a failing case, the fix taken and the
-test or run that covers it. Severity is serious where a binding row would be
-missed, minor where only margin is lost.
+only the requirements and the architecture (findings 1 to 6). The first
+circuit was then reviewed from its netlists, benches and logic, from a
+calibration transient at tt and from runs at three crossings, and the updated
+architecture was read against it (findings 7 to 16). A reading of the
+architecture against the requirements inside the project added two cases of
+its own (P1 and P2). The tables below keep each fault that was shown with a
+failing case, the fix taken and the test or run that covers it. Severity is
+serious where a binding row would be missed, minor where only margin is lost,
+and wrong where a run showed that the case does not occur.
 
-1. Findings
-===========
+1. Architecture review
+======================
 
 The findings are listed in the order in which they were raised.
 
@@ -29,9 +33,10 @@ The findings are listed in the order in which they were raised.
        current collapses.
      - serious
      - M4 is a long-channel device in weak inversion (4 um), M1 and M3 are
-       0.4 um long so that M1's lower VDS costs about 10% of current, M2 is
-       short, and the ratio is set to 33 at tt. A wide-swing mirror was not
-       taken because the two stacked diodes are the design's technique.
+       0.3 um long so that M1's lower VDS costs about 14% of current (a
+       finger ratio of 50 gives about 43), and M2 is short. A wide-swing
+       mirror was not taken because the two stacked diodes are the design's
+       technique.
      - ``bias`` bench at every corner: V(iref), the reference source's VDS,
        M1's VDS and the mirror error as the project's rows ``ref_headroom``,
        ``m1_vds`` and ``mirror_error``.
@@ -39,16 +44,17 @@ The findings are listed in the order in which they were raised.
      - The choke's 15.3 ohm drops 23 mV at 1.5 mA and cuts M1's current by
        about 25% if left uncancelled.
      - serious
-     - An rppd of 33 x 15.3 ohm (506 ohm) sits in M3's source.
+     - An rppd of about 43 x 15.3 ohm sits in M3's source.
      - ``bias`` bench mirror error at every corner, ``ac`` gain at ss_hot.
    * - 3
      - The gain budget at its own floors (17 mS, 240 ohm, no gate residual)
        gave 10.5 to 10.9 dB at ss_hot.
      - serious
      - Floors of 20 mS and 250 ohm with the gate residual counted, 12.2 dB
-       at the floors. The first cut reaches only 15.8 mS at ss_hot, under
-       that floor, and still gives 13.0 dB there (design note 9).
-     - ``ac`` and ``noise`` at ss_hot print gm beside gain and noise figure.
+       at the floors. The first cut reached only 15.8 mS at ss_hot (design
+       note 9), and the current was raised (finding 7).
+     - ``y21`` row of the input stage's own configuration (20 to 40 mS) at
+       every corner; ``ac`` gain and ``noise`` at every corner.
    * - 4
      - The calibration slot gave the detector 20 ns to settle, took VBEST
        40 ns after reset while VDET was compared at 20 ns, and ended track
@@ -66,9 +72,7 @@ The findings are listed in the order in which they were raised.
        twice, row ``same_level``; two levels 3 mV apart in both orders, rows
        ``decision_up`` and ``decision_down``; rows ``decision_signal``,
        ``detector_settling`` and ``detector_ripple``), and ``cal`` fc_error at
-       every corner and with 8 mismatch samples. The phases in ``detpath``
-       are typed in from the logic's timing, not taken from the logic itself,
-       which ``cal`` runs.
+       every corner and with 8 mismatch samples.
    * - 5
      - The CPU time of the calibration run was never measured, and twelve
        runs at 6 minutes each would take CI past its time.
@@ -85,23 +89,141 @@ The findings are listed in the order in which they were raised.
      - LSB MIM of 55 fF for a step of about 47 fF, range stated with the
        off-capacitance included, reset code 7 near 2.44 GHz.
      - ``ac`` prints the centre at codes 0 and 15 at every corner.
+
+2. Review of the first circuit
+==============================
+
+The findings below come from runs of the first circuit (7 to 9) and from the
+reading of the updated architecture (10 to 16).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
    * - 7
-     - The binding rows are simulated on the schematic core. Once the core
-       is drawn its estimated wire loads go away, and no bench includes the
-       extracted netlist, so wiring that costs 0.5 dB at ss_hot would pass
-       unseen.
+     - The noise figure reached 5.96 dB at ff, 1.08 V, 105 C with bcs
+       passives and 5.87 dB at ss, 1.08 V, 105 C with bcs passives (gm near
+       15 mS), on the schematic, with the drawn core's parasitics still to
+       come.
      - serious
-     - Not built yet. The wire-load estimates stay in the schematic until
-       the drawn core exists. The drawn dulna_input and dulna_bank must then
-       be extracted first in CI, and their netlists must replace the
-       schematic in every ac, s11, noise, stab, power and cal run, with the
-       source of each figure printed.
-     - Listed in ``signoff/pending`` as ``extracted_core``.
+     - M1's current raised to about 2.1 mA at tt by a finger ratio of 50 to
+       1 (about 43 in current), M1 at 4 um fingers and 0.3 um, M2 wider,
+       M4 wider and longer, and the replica resistor resized.
+     - ``noise``, ``s11`` and ``bias`` at every corner on the extracted core;
+       ``make crossings``, recorded in ``doc/crossings.rst``.
    * - 8
-     - No row holds the bank's tuning range. A bank that tunes only +-3%
+     - While held, VBEST followed about 28% of VDET's movement through the
+       comparator preamp's input pair, so a 2.4 mV step between the best
+       code and its neighbour arrived as 1.7 mV.
+     - serious
+     - The hold capacitor is 4 pF instead of 0.5 pF, and the comparator's
+       input pair runs in weak inversion (512 um at 0.5 um) with 1 kohm of
+       source degeneration, so less of its gate charge follows VDET.
+     - ``detpath`` rows ``hold_coupling_fall`` and ``hold_coupling_rise``
+       at every corner.
+   * - 9
+     - After idle the held level of code 0 came out 10.9 mV above VDET at
+       ss_cold, because track lasted one 10 ns phase while the hold node
+       started from a stale level.
+     - serious
+     - ``track`` stays high through the whole code-0 slot in ``dulna_cal``.
+     - ``detpath`` row ``code0_sample`` at every corner; the RTL testbench
+       checks the track timing of every half cycle.
+   * - 10
+     - ``ac`` and ``noise`` read M1's gm through a device probe, which is an
+       ngspice error on an extracted netlist, whose devices are renumbered.
+     - serious
+     - No bench that runs on a drawn cell reads a device probe. The input
+       stage's transconductance is the short-circuit y21 at 2.44 GHz of
+       ``dulna_input`` alone.
+     - ``y21`` bench and row in the input stage's own configuration; ``ac``
+       and ``noise`` run on the extracted core in CI.
+   * - 11
+     - The drawn cells' configurations of kind analog would fail the lock
+       check, because no locked limits file of that kind exists.
+     - wrong
+     - None needed. ``signoff run signoff/dulna_bank.toml --only lock`` and
+       the same on ``signoff/dulna_input.toml`` pass the lock check and
+       note that the configuration's limits are its own.
+     - The lock check in every CI run of both configurations.
+   * - 12
+     - A model that drives the tank with gm times the pin voltage misses the
+       transistors by more than 1 dB, because the gate residual and the
+       cascode node are left out, and fitting the tank to the LNA's own gain
+       would compare the model with its own data.
+     - serious
+     - The model takes the input stage's complex y-parameters and the
+       bank's R, L and C per code from block runs, and is compared with the
+       whole LNA's gain, which its fit never sees.
+     - Not built yet: the ``model`` bench and its row stand in
+       ``signoff/pending``.
+   * - 13
+     - The gate decoupling is about 10 Cgs, not 20. 20 Cgs would need about
+       15 pF a gate, more than one MIM of the kit's largest size.
+     - minor
+     - CG1 is 8.2 pF and CG2 5.5 pF, each about 11 times its device's Cgs,
+       and the gate residual is counted in the gain budget.
+     - ``ac`` prints ``vbn_residual`` and ``iref_residual`` at the
+       calibrated code; row ``gate_residual`` at every corner.
+   * - 14
+     - The tuning range was centred on tt, so at ff_cold code 15 sat only
+       2.87% below 2.44 GHz, and the drawn cells replace the estimated tank
+       wiring.
+     - minor
+     - The fixed MIM is trimmed on the extracted bank so that the range is
+       centred on the capacitor corners.
+     - Rows ``tune_up_margin`` and ``tune_down_margin`` (two codes, 2.4%)
+       at every corner on the extracted core; rows ``tune_up`` and
+       ``tune_down`` (6%) at tt; ``make crossings``.
+   * - 15
+     - Raising the current through the mirror ratio alone raises M2's VGS
+       but not M4's, so M1's VDS falls to 0.12 to 0.14 V at ff, 1.08 V,
+       105 C, and the replica resistor raises V(iref) toward 0.90 V at
+       ss_cold.
+     - minor
+     - M2 is 320 um wide and M4 480 um at 4 um, so M1 keeps 0.15 V or more
+       and V(iref) stays under 0.90 V.
+     - ``bias`` rows ``m1_vds`` and ``ref_headroom`` at every corner;
+       ``make crossings``.
+   * - 16
+     - ``detpath`` drove the blocks with typed phases and a copy of M3, so
+       a change to the logic or the bias was not what its rows judged.
+     - minor
+     - ``detpath`` runs ``dulna_cal`` through the same d_cosim include as
+       ``cal`` and takes vbn from ``dulna_input`` itself.
+     - ``detpath`` rows at every corner.
+
+3. Cases added in the project
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - P1
+     - The binding rows were simulated on the schematic core, so wiring that
+       costs 0.5 dB at ss_hot would pass unseen once the core is drawn.
+     - serious
+     - Both drawn cells have their layout keys, so every bench of the
+       whole circuit simulates their extracted netlists, with resistance
+       and capacitance.
+     - Every row of ``signoff/dulna.toml`` at every corner.
+   * - P2
+     - No row held the bank's tuning range. A bank that tunes only +-3%
        still passes fc_error, gain and ripple at every corner.
      - serious
-     - ``ac`` prints the centre at codes 0 and 15, and the project's rows
-       ``tune_up`` and ``tune_down`` require at least 6% on each side at
-       every corner (schematic bank until the drawn one exists).
-     - ``ac`` at every corner, rows ``tune_up`` and ``tune_down``.
+     - ``ac`` prints the centre at codes 0 and 15. Rows ``tune_up`` and
+       ``tune_down`` require 6% on each side at tt, where the range is set
+       on typical capacitors, and ``tune_up_margin`` and
+       ``tune_down_margin`` two codes at every corner.
+     - ``ac`` at every corner.

@@ -131,7 +131,7 @@ module dulna_cal (
             // Levels for the half cycle that this edge starts
             reset_rise  <= (~scanning_next | (phase_next == PHASE_RESET)) ^ reset_fall;
             strobe_rise <= (scanning_next & (phase_next == PHASE_STROBE)) ^ strobe_fall;
-            track_rise  <= track_fall;
+            track_rise  <= (scanning_next & (code_next == 4'd0)) ^ track_fall;
         end
     end
 
@@ -143,8 +143,14 @@ module dulna_cal (
     // during the strobe half cycle and its output latch holds the result
     // across this edge.
     logic keep;
+    logic first_slot;
 
-    assign keep = scanning & (phase == PHASE_STROBE) & ((code_reg == 4'd0) | above);
+    assign keep       = scanning & (phase == PHASE_STROBE) & ((code_reg == 4'd0) | above);
+
+    // Track stays high through the whole code-0 slot, because the hold node
+    // starts from a stale level after idle and one half cycle is too short
+    // to pull it in.
+    assign first_slot = scanning & (code_reg == 4'd0);
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -159,7 +165,7 @@ module dulna_cal (
             // Levels for the half cycle that this edge starts
             reset_fall  <= ~scanning ^ reset_rise;
             strobe_fall <= strobe_rise;
-            track_fall  <= keep ^ track_rise;
+            track_fall  <= (keep | first_slot) ^ track_rise;
         end
     end
 

@@ -284,7 +284,7 @@ proc expect_bias {p} {
 }
 
 # The transient gain carries the trapezoidal rule's frequency warping at the
-# bench's 20 ps step (about 0.8%), worth up to 0.25 dB on a code 1% off centre.
+# bench's 14 ps step (about 0.4%), worth about 0.15 dB on a code 1% off centre.
 proc expect_cal {p final} {
     global carrier
     set fc [tank_centre $p $final]
@@ -454,6 +454,118 @@ script_case cpu_missing_file [list tclsh $cpu_script [file join $build_root cpu_
     nonzero {^$}
 
 # ----------------------------------------------------------------------------
+# y21: the input stage alone
+# ----------------------------------------------------------------------------
+# y21 = gm - j w Cfb and y11 = 1/Rin + j w (Cin + Cfb), with the tank port
+# held at a supply
+
+proc expect_y21 {p} {
+    global pi carrier
+    set w [expr {2*$pi*$carrier}]
+    set gm [dict get $p forward_gm]
+    set cf [dict get $p feedback_c]
+    set y21_re [expr {$gm*1000}]
+    set y21_im [expr {-$w*$cf*1000}]
+    list \
+        [list y21_ms    [expr {hypot($y21_re, $y21_im)}]                        0.2%] \
+        [list y21_re_ms $y21_re                                                 0.2%] \
+        [list y21_im_ms $y21_im                                                 0.5%] \
+        [list y11_re_ms [expr {1000.0/[dict get $p input_r]}]                   0.2%] \
+        [list y11_im_ms [expr {$w*($cf + [dict get $p input_c])*1000}]         0.5%] \
+        [list itank_ma  [expr {[dict get $p bias_i]*1000}]                      0.2%]
+}
+
+set y21_a [dict create forward_gm 25e-3 feedback_c 0.2e-12 input_r 40 input_c 0.5e-12 bias_i 2e-3]
+set y21_b [dict create forward_gm 15e-3 feedback_c 1e-18   input_r 80 input_c 1e-12   bias_i 1e-3]
+spice_run  y21_a y21 {} $y21_a cell_standin standin_input.spice
+spice_run  y21_b y21 {} $y21_b cell_standin standin_input.spice
+spice_case y21_a y21_a [expect_y21 $y21_a]
+spice_case y21_b y21_b [expect_y21 $y21_b]
+
+spice_run  y21_garbled y21 {} $y21_a cell_standin standin_garbled.spice
+spice_case y21_garbled y21_garbled [expect_y21 $y21_a] fails 1 reason {ngspice}
+
+# ----------------------------------------------------------------------------
+# bank_step: the bank with the tank coil
+# ----------------------------------------------------------------------------
+# The coil is the model's 2 nH with 2.555 ohm in series. Each on bit is its
+# capacitor in series with the switch resistance.
+
+set coil_l 2e-9
+set coil_r 2.555
+
+proc bank_admittance {p code f} {
+    global pi
+    set w [expr {2*$pi*$f}]
+    set y [cnew 0 [expr {$w*[dict get $p bank_c0]}]]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set c [expr {(1 << $bit)*[dict get $p bank_step]}]
+            set z [cnew [dict get $p bank_ron] [expr {-1.0/($w*$c)}]]
+            set y [cadd $y [cdiv [cnew 1 0] $z]]
+        }
+    }
+    return $y
+}
+
+proc tank_impedance {p code f} {
+    global pi coil_l coil_r
+    set coil [cnew $coil_r [expr {2*$pi*$f*$coil_l}]]
+    cmag [cdiv [cnew 1 0] [cadd [bank_admittance $p $code $f] [cdiv [cnew 1 0] $coil]]]
+}
+
+# Golden-section search for the peak of |Z| between 1.6 and 3.4 GHz
+proc tank_peak {p code} {
+    set low 1.6e9
+    set high 3.4e9
+    set ratio [expr {(sqrt(5) - 1)/2}]
+    while {$high - $low > 1e3} {
+        set a [expr {$high - $ratio*($high - $low)}]
+        set b [expr {$low + $ratio*($high - $low)}]
+        if {[tank_impedance $p $code $a] > [tank_impedance $p $code $b]} {
+            set high $b
+        } else {
+            set low $a
+        }
+    }
+    set f [expr {($low + $high)/2}]
+    list $f [tank_impedance $p $code $f]
+}
+
+proc expect_bank {p} {
+    global pi carrier
+    set w [expr {2*$pi*$carrier}]
+    set items {}
+    foreach code {0 7 8 15} {
+        set peak_$code [tank_peak $p $code]
+        set y [bank_admittance $p $code $carrier]
+        lappend items [list c${code}_ff [expr {[cimag $y]/$w*1e15}] 0.2%]
+    }
+    set y7 [bank_admittance $p 7 $carrier]
+    set fc7 [lindex $peak_7 0]
+    set fc8 [lindex $peak_8 0]
+    lappend items \
+        [list fc7_ghz    [expr {$fc7/1e9}]                         0.02%] \
+        [list fc8_ghz    [expr {$fc8/1e9}]                         0.02%] \
+        [list fc0_ghz    [expr {[lindex $peak_0 0]/1e9}]           0.02%] \
+        [list fc15_ghz   [expr {[lindex $peak_15 0]/1e9}]          0.02%] \
+        [list step_pct   [expr {($fc7/$fc8 - 1)*100}]              0.01] \
+        [list rtank7_ohm [lindex $peak_7 1]                        0.5%] \
+        [list q7         [expr {[cimag $y7]/[creal $y7]}]          0.5%]
+    return $items
+}
+
+set bank_a [dict create bank_c0 1.4e-12 bank_step 50e-15 bank_ron 1.0]
+set bank_b [dict create bank_c0 1.2e-12 bank_step 25e-15 bank_ron 2.0]
+spice_run  bank_a bank_step {} $bank_a cell_standin standin_bank.spice
+spice_run  bank_b bank_step {} $bank_b cell_standin standin_bank.spice
+spice_case bank_a bank_a [expect_bank $bank_a]
+spice_case bank_b bank_b [expect_bank $bank_b]
+
+spice_run  bank_garbled bank_step {} $bank_a cell_standin standin_garbled.spice
+spice_case bank_garbled bank_garbled [expect_bank $bank_a] fails 1 reason {ngspice}
+
+# ----------------------------------------------------------------------------
 # conditions.tcl and make sim
 # ----------------------------------------------------------------------------
 
@@ -471,12 +583,13 @@ foreach {name arguments exit_status pattern} {
     script_case $name [list tclsh $conditions {*}$arguments] $exit_status $pattern
 }
 
-# SIGNOFF=echo shows what make would run, and runs nothing
+# SIGNOFF=echo shows what make would run, and runs nothing. -o layout keeps
+# the layout build out of the output.
 script_case make_sim_ss_hot \
-    [list make -s --no-print-directory -C $root sim CORNER=ss VDD=1.08 TEMP=105 SIGNOFF=echo] \
-    0 {^(sim signoff/dulna\.toml (ac|s11|stab|noise) --corner ss_hot --at vdd=1\.08 --at temp=105\n?){4}$}
+    [list make -s --no-print-directory -o layout -C $root sim CORNER=ss VDD=1.08 TEMP=105 SIGNOFF=echo] \
+    0 {^sim signoff/dulna\.toml ac s11 stab noise --corner ss_hot --at vdd=1\.08 --at temp=105 -j 4 --out build/sim$}
 script_case make_sim_nokit \
-    [list make -s --no-print-directory -C $root sim CORNER=nokit SIGNOFF=echo] \
+    [list make -s --no-print-directory -o layout -C $root sim CORNER=nokit SIGNOFF=echo] \
     nonzero {^$}
 
 # ============================================================================
@@ -524,6 +637,14 @@ proc build_deck {label} {
 
     set lines [split [read_text [file join $root benches [dict get $entry bench].sp]] \n]
     set out [list [lindex $lines 0] {*}[header_lines [dict get $entry params]]]
+
+    # A bench that instantiates one cell by name gets its stand-in included
+    # here, as signoff supplies the cell; the others swap the whole circuit.
+    set includes 1
+    if {[dict exists $entry cell_standin]} {
+        lappend out ".include [file join $case_root [dict get $entry cell_standin]]"
+        set includes 0
+    }
     set swapped 0
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+\$ROOT/cells/dulna_analog\.spice\s*$} $line]} {
@@ -545,8 +666,8 @@ proc build_deck {label} {
         }
         lappend out [string map [list {$ROOT} $root] $line]
     }
-    if {$swapped != 1} {
-        error "deck has $swapped includes of cells/dulna_analog.spice, not one"
+    if {$swapped != $includes} {
+        error "deck has $swapped includes of cells/dulna_analog.spice, not $includes"
     }
     set deck [file join $dir deck.sp]
     write_text $deck [join $out \n]

@@ -122,6 +122,84 @@ if {$ok} {
 }
 
 # ----------------------------------------------------------------------------
+# Own rule script
+# ----------------------------------------------------------------------------
+
+set rules_dir  [file join $build_root rules]
+set rule_cases {}
+lassign [logged [file join $build_root rules_cases.log] klayout -b -r \
+             [file join $root tests cases rules_cases.rb] -rd out=$rules_dir] ok listing
+if {!$ok} {
+    outcome 0 rules_cases "drawing the cases failed; see build/tests/rules_cases.log"
+    set listing ""
+}
+
+foreach line [split [string trim $listing] \n] {
+    set cells [lassign $line kind name lu_b wide_space]
+    lappend rule_cases $name
+    set paths {}
+    foreach {gds cell} $cells {
+        lappend paths [file join $rules_dir $gds] $cell
+    }
+    if {$kind eq "cell"} {
+        set command [list klayout -b -r [file join $root layout rules.drc] \
+                         -rd gds=[lindex $paths 0] -rd top=[lindex $paths 1]]
+    } else {
+        set command [list tclsh [file join $root layout rules.tcl] {*}$paths]
+    }
+    lassign [logged [file join $rules_dir $name.log] {*}$command] ran text
+    set got [join [regexp -all -inline -line {^\w+ = \S+$} $text] "; "]
+    if {$lu_b eq "fail"} {
+        set ok [expr {!$ran && $got eq ""}]
+        set got "[expr {$ran ? {exit 0} : {exit 1}}] $got"
+        set expected "exit 1"
+    } else {
+        set expected "lu_b_violations = $lu_b; wide_space_violations = $wide_space"
+        set ok [expr {$ran && $got eq $expected}]
+    }
+    outcome $ok $name "expected '$expected', got '[string trim $got]'"
+}
+
+# ----------------------------------------------------------------------------
+# Finger merge of the extracted cells
+# ----------------------------------------------------------------------------
+
+set merge_script [file join $root layout merge_fingers.tcl]
+set merge_dir    [file join $build_root merge]
+file mkdir $merge_dir
+
+set merged_case [file join $merge_dir merge_fingers.spice]
+file delete $merged_case
+lassign [logged [file join $merge_dir merge_fingers.log] tclsh $merge_script \
+             [file join $root tests cases merge_fingers.spice] $merged_case] ran
+set expected [join {
+    {Xmerged0 a g b vss sg13_lv_nmos w=4u l=0.3u ad=0.76p as=0.76p pd=4.38u ps=4.38u m=2 pre_layout=0}
+    {Xmerged1 a g b vss sg13_lv_nmos w=4u l=0.3u ad=0.76p as=1.36p pd=4.38u ps=8.68u m=2 pre_layout=0}
+    {Xmerged2 a g c vss sg13_lv_pmos w=2u l=0.13u ad=1p as=1p pd=4u ps=4u m=1 pre_layout=0}
+    {X5 a vss cap_cmim l=6u w=6u}
+    {Xmerged3 a g b vss sg13_lv_nmos w=2u l=0.3u ad=0.76p as=0.76p pd=4.38u ps=4.38u m=1 pre_layout=0}
+    {C0 a vss 1f}
+} \n]
+set got ""
+if {$ran && [file exists $merged_case]} {
+    set got [join [regexp -all -inline -line {^[XC].*$} [read_text $merged_case]] \n]
+}
+outcome [expr {$ran && $got eq $expected}] merge_fingers \
+    "expected [llength [split $expected \n]] instance lines, got '[string map {\n { | }} $got]'"
+
+foreach {name input} {
+    merge_no_source_area merge_no_source_area.spice
+    merge_continued      merge_continued.spice
+    merge_no_device      merge_no_device.spice
+    merge_missing_file   no_such_netlist.spice
+} {
+    lassign [logged [file join $merge_dir $name.log] tclsh $merge_script \
+                 [file join $root tests cases $input] [file join $merge_dir $name.spice]] ran text
+    outcome [expr {!$ran && [string match "error: *" $text]}] $name \
+        "expected exit 1 with an error line, got [expr {$ran ? {exit 0} : {exit 1}}]"
+}
+
+# ----------------------------------------------------------------------------
 # Bench measures
 # ----------------------------------------------------------------------------
 
@@ -151,7 +229,7 @@ foreach name [dict keys $pending] {
 }
 
 foreach name [dict keys $known] {
-    if {$name ni [split $names \n]} {
+    if {$name ni [split $names \n] && $name ni $rule_cases} {
         puts stderr "warning: known_misses.txt names $name, which is no case"
     }
 }

@@ -66,8 +66,9 @@ module dulna_cal_tb;
     // Detector, track-and-hold and comparator model
     // ------------------------------------------------------------------------
 
-    // The held level starts far above every table entry, so code 0 is
-    // only kept because the logic keeps the first code unconditionally.
+    // The held level takes the level of the code applied while track is
+    // high. Code 0 is strobed against its own level, so it is only kept
+    // because the logic keeps the first code unconditionally.
     int         level [16];
     int         held_level = 1000;
     int         strobes    = 0;
@@ -78,7 +79,7 @@ module dulna_cal_tb;
         above <= level[code] > held_level;
     end
 
-    always @(posedge track) held_level = level[code];
+    always @(posedge track) #1 held_level = level[code];
 
     // ------------------------------------------------------------------------
     // Timing probes
@@ -156,7 +157,7 @@ module dulna_cal_tb;
             slot  = half / SLOT_HALVES;
             phase = half % SLOT_HALVES;
             if (code !== slot[3:0] || det_reset !== (phase == 0) || strobe !== (phase == 4) ||
-                track !== (phase == 5 && kept[slot]) || done !== 1'b0) begin
+                track !== (slot == 0 || (phase == 5 && kept[slot])) || done !== 1'b0) begin
                 if (trace_ok)
                     $display("      %s: half cycle %0d (code %0d, phase %0d): %s",
                              name, half, slot, phase + 1, outputs_text());

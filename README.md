@@ -72,41 +72,76 @@ twelve runs shared 8 cores with the other benches). The `signoff run` took
 The calibration keeps the code with most gain at 2.44 GHz, which is code 7 at
 tt, code 3 at both ss corners and code 11 at ff_cold.
 
-## 3. Using it
+## 3. Drawn core
+
+The input stage and the tuning bank are drawn by the Magic Tcl scripts
+`layout/dulna_input.tcl` and `layout/dulna_bank.tcl`, which place the kit's
+own devices through its Magic device procedures and paint the wiring at typed
+coordinates. The input stage has one row of 4 um fingers (dummy, half of M1,
+M3, the other half of M1, dummy) under a shared vbn gate bar, M2 above M1,
+M4 and the choke-drop replica beside them, the ten 30 um gate MIMs above, and
+a substrate ring. The bank has its fixed MIM and the four binary MIMs in a
+row, each switch under its MIM's bottom plate, the tank bus on TopMetal2
+along the top plates, and the resistors and local inverters to the east in
+their own well. The plots below were rendered from the GDS of `make layout`
+by `doc/plots/layout_png.py`.
+
+![dulna_input](doc/plots/dulna_input_layout.png)
+
+![dulna_bank](doc/plots/dulna_bank_layout.png)
+
+Each cell has its own configuration of kind analog (`signoff/dulna_input.toml`,
+`signoff/dulna_bank.toml`), where signoff runs the kit's KLayout DRC, Magic
+extraction with netgen LVS and extraction with wire resistance, and one row on
+the cell alone. In `signoff/dulna.toml` both cells are simulated from their
+capacitance-only extraction, with equal fingers merged into one instance each
+by `layout/merge_fingers.tcl` (section 2 names the reason). The project's own
+rule script `layout/rules.tcl` (KLayout, `layout/rules.drc`) counts LU.b
+violations and wide-line spacing violations on both GDS files.
+
+## 4. Using it
 
 The table below lists the commands. Each runs from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=ss VDD=1.08 TEMP=105` | ac, s11, stab and noise benches at one condition (CORNER tt, ss or ff) |
-| `make cal TEMP=-40` | whole-circuit start-up with the logic in d_cosim, prints the final code and its centre |
+| `make sim CORNER=ss VDD=1.08 TEMP=105` | ac, s11, stab and noise benches at one condition (CORNER tt, ss or ff), on the extracted core |
+| `make cal TEMP=-40` | one whole-circuit start-up with the logic in d_cosim; the last line gives the final code, its centre and its distance from 2.44 GHz |
+| `make layout` | both cells' GDS and Magic views under `build/layout`, and their merged capacitance-only netlists |
+| `make drc` | Magic's DRC count of each cell, then the own LU.b and wide-line spacing counts |
+| `make lvs` | signoff's extraction and netgen match of each cell |
+| `make pex` | ac, s11 and noise on the extracted core at one condition, as `make sim` |
+| `make crossings` | the shortest benches at the three crossings and one start-up at ff, 1.08 V, 105 C (outside CI, recorded in `doc/crossings.rst`) |
 | `make cosim` | builds the logic for d_cosim with Verilator (`ngspice vlnggen`) |
-| `make test` | RTL testbench in Icarus and Verilator, known-answer tests of the bench measures |
+| `make test` | RTL testbench in Icarus and Verilator, known-answer tests of the bench measures, the rule script and the finger merge |
 | `make signoff` | `signoff run signoff/dulna.toml`, every row at every corner |
-| `make layout drc lvs pex`, `make model`, `make sweep` | not built yet, they stop with a message |
+| `make model`, `make sweep` | not built yet, they stop with a message |
 
 A corner, supply or temperature outside the specification, or a value that
-is no number, stops `make sim` and `make cal` with the allowed values before
-any simulation starts.
+is no number, stops `make sim`, `make cal` and `make pex` with the allowed
+values before any simulation starts.
 
-## 4. Tools
+## 5. Tools
 
 The project needs ngspice 45 with the kit's OSDI models, Verilator, Icarus
-Verilog, tclsh and the IHP SG13G2 kit under `PDK_ROOT`. Sign-off uses the
-`signoff` command installed on the machine. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. Rows that are not met yet stand in
+Verilog, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`),
+tclsh and the IHP SG13G2 kit under `PDK_ROOT`. Sign-off uses the `signoff`
+command installed on the machine. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. Rows that are not met yet stand in
 `signoff/pending` with their reasons, and a run that fails only on those ends
 SIGNOFF OPEN.
 
-The test command is `make test`. CI (`.ci/run`) builds the logic, runs
-`make test`, runs `signoff run` on every configuration in `signoff/`, and
-prints `signoff/pending` and the wall time of each step.
+The test command is `make test`. CI (`.ci/run`) builds the logic and both
+cells, runs `make drc` and `make test`, runs `signoff run` on every
+configuration in `signoff/`, and prints `signoff/pending` and the wall time of
+each step.
 
-## 5. Documents
+## 6. Documents
 
-`doc/design_review.rst` keeps the faults found in the architecture and the
-test that covers each. `doc/design_notes.rst` keeps each design failure met,
-with its cause and fix. The reference for the circuit is "Design of Analog
-Integrated Circuits, Homework 2: common-gate LNA with cascode current-mirror
-bias" (in Italian), whose section on simulations shows why the mirror's gates
-need MIM decoupling at the resonance.
+`doc/design_review.rst` keeps the faults found in the architecture and in the
+first circuit, with the test that covers each. `doc/design_notes.rst` keeps
+each design failure met, with its cause and fix. `doc/crossings.rst` records
+the runs at the corner crossings. The reference for the circuit is "Design of
+Analog Integrated Circuits, Homework 2: common-gate LNA with cascode
+current-mirror bias" (in Italian), whose section on simulations shows why the
+mirror's gates need MIM decoupling at the resonance.
