@@ -215,8 +215,8 @@ reading of the updated architecture (10 to 16).
        costs 0.5 dB at ss_hot would pass unseen once the core is drawn.
      - serious
      - Both drawn cells have their layout keys, so every bench of the
-       whole circuit simulates their extracted netlists, with resistance
-       and capacitance.
+       whole circuit simulates their netlists extracted with capacitance.
+       The cells' own configurations extract wire resistance too.
      - Every row of ``signoff/dulna.toml`` at every corner.
    * - P2
      - No row held the bank's tuning range. A bank that tunes only +-3%

@@ -32,45 +32,69 @@ RF 50 ohm ─Cc── RFIN ── M1 ── M2 ────────┼──
 
 ## 2. Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from
-the `signoff run signoff/dulna.toml` that `.ci/run` made on a clean clone of
-this tree, worst over the four corners of the specification (tt 1.2 V 27 C,
-ss_hot 1.08 V 105 C, ss_cold 1.08 V -40 C, ff_cold 1.32 V -40 C) unless a
-corner is named.
+Every figure below comes from the `signoff run` that `.ci/run` made on a
+clean clone of commit fd9d195, worst over the four corners of the
+specification (tt 1.2 V 27 C, ss_hot 1.08 V 105 C, ss_cold 1.08 V -40 C,
+ff_cold 1.32 V -40 C) unless a corner is named. "Extracted" means that the
+input stage and the tuning bank were simulated from their layout, extracted
+by Magic with capacitance only and with equal fingers merged, while the
+detector, track-and-hold and comparator are still schematics with junction
+areas and estimated wire loads. Signoff's own table calls every such row "on
+the schematic", because part of the circuit is. The cells' own rows use the
+extraction with wire resistance.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Voltage gain at 2.44 GHz, calibrated code (ac) | at least 11 dB | 13.04 dB | ss_hot | schematic |
-| S11, 2.400 to 2.4835 GHz | at most -8 dB (stretch -10 dB) | -16.2 dB | ss_hot | schematic |
-| Noise figure at 2.44 GHz, .noise, source at 290 K | at most 6 dB | 5.65 dB | ss_hot | schematic |
-| Gain ripple over the band | at most 3 dB | 1.51 dB | ss_cold | schematic |
-| Rollett K, 0.1 to 10 GHz, every code | at least 1 | 35.3 | ff_cold | schematic |
-| Supply power, calibration idle | at most 6 mW | 1.90 mW | tt | schematic, logic in d_cosim |
-| Whole circuit calibrates and amplifies, transient gain | at least 11 dB | 14.84 dB at tt, 13.21 dB | ss_hot | schematic, logic in d_cosim |
-| Centre of the calibrated code from 2.44 GHz | at most 2% | 1.41% | ss_cold | schematic, logic in d_cosim |
-| Same, 8 mismatch samples | at most 2% | 0.76% | tt | schematic, logic in d_cosim |
-| Centre at the reset code from 2.44 GHz (printed only) | none | 5.57% | ff_cold | schematic |
-| Calibration time from enable | at most 1200 ns | 1015.4 ns | ss_cold | schematic, logic in d_cosim |
-| Tuning range about 2.44 GHz, codes 0 and 15 | at least +6% and -6% | +9.90%, -7.45% | tt | schematic |
+| Voltage gain at 2.44 GHz, calibrated code (ac) | at least 11 dB | 16.37 dB | ss_hot | extracted |
+| S11, 2.400 to 2.4835 GHz | at most -8 dB (stretch -10 dB) | -14.43 dB | ff_cold | extracted |
+| Noise figure at 2.44 GHz, .noise, source at 290 K | at most 6 dB | 4.66 dB | ss_hot | extracted |
+| Gain ripple over the band | at most 3 dB | 0.91 dB | tt | extracted |
+| Rollett K, 0.1 to 10 GHz, every code | at least 1 | 4.68 | ff_cold | extracted |
+| Supply power, calibration idle | at most 6 mW | 2.73 mW | tt | extracted, logic in d_cosim |
+| Whole circuit calibrates and amplifies, transient gain | at least 11 dB | 17.93 dB at tt, 16.35 dB | ss_hot | extracted, logic in d_cosim |
+| Centre of the calibrated code from 2.44 GHz | at most 2% | 0.70% | tt | extracted, logic in d_cosim |
+| Same, 8 mismatch samples | at most 2% | 0.73% | tt | extracted, logic in d_cosim |
+| Centre at the reset code from 2.44 GHz (printed only) | none | 4.26% | ss_hot | extracted |
+| Calibration time from enable | at most 1200 ns | 1015.3 ns | every corner | extracted, logic in d_cosim |
+| Tuning range about 2.44 GHz, codes 0 and 15 | at least +6% and -6% | +7.88%, -7.73% | tt | extracted |
+| Input stage short-circuit y21 at 2.44 GHz | 20 to 40 mS (own) | 21.03 mS | ss_hot | extracted with resistance |
+| Bank step between codes 7 and 8, with the coil | 0.5 to 1.8% (own) | 1.33 to 1.36% | every corner | extracted with resistance |
 | Model against transistors, input IP3 | at most 1 dB, at least -10 dBm | not built yet | | |
 | Logic bench, reset test, flow slack and routing | 0 failures, 0 unknown, no negative slack | not built yet | | |
 
-The project's own rows hold at every corner in the same run. The reference
-source keeps 0.20 V across it at ss_cold (at least 0.18 V), M1 keeps 0.19 V of
-VDS at ff_cold (at least 0.15 V), and M1's current is within 4.0% of 30 times
-the reference current (at most 10%). 2.44 GHz stays 2.87% inside the tuning
-range at ff_cold (at least two codes, 2.4%). In the decision-path bench the
-detector gives 3.69 mV for tank amplitudes of 63 mV against 60 mV at ss_hot
-(at least 3 mV), one level applied twice reads within 0.06 mV of the held
-level, the comparator keeps a level 3 mV up and rejects one 3 mV down, and the
-detector settles within 0.02 mV with 0.07 mV of ripple.
+The project's own rows hold at every corner in the same run, except the
+detector's start-up from sleep. The reference source keeps 0.197 V across it
+at ss_cold (at least 0.18 V), M1 keeps 0.219 V of VDS at ss_hot (at least
+0.15 V), and M1's current is within 2.5% of 43 times the reference (at most
+10%), and within -4.5 to +2.4% over 8 mismatch samples. The gate keeps at
+most 10.5% of the source swing (ff_cold, at most 12%). 2.44 GHz stays 3.82%
+inside the tuning range at ss_hot and 3.36% at ff_cold (at least two codes,
+2.4%). In the decision-path benches the detector gives 3.36 mV for tank
+amplitudes of 63 against 60 mV at ss_hot (at least 3 mV), one level applied
+twice reads within 0.18 mV, the held level follows at most 6.2% of VDET's
+movement (at most 10%), the code-0 level is held within 0.34 mV of VDET after
+idle (at most 0.5 mV), the comparator keeps a level 3 mV up and rejects one
+3 mV down at every corner and in 8 mismatch samples, and the detector's bias
+loop overshoots a bias step by under 0.03%. The detector takes 88.5 to
+104.5 ns after waking from sleep to settle within 0.1 mV, against 50 ns, and
+this row stands in `signoff/pending`. The LU.b and wide-line spacing counts of
+the own rule script are 0 on both cells, and both planted faults (CG1 at a
+tenth of its size, the bank inverters' substrate ties left out) were caught.
 
-One calibration run took 116 to 161 s of CPU on one thread in that run (the
-twelve runs shared 8 cores with the other benches). The `signoff run` took
-299 s of wall time and the whole of `.ci/run` 364 s on 8 cores.
+In the cells' own configurations the input stage (14,622 um2, 504 fF of
+wiring) and the bank (6,526 um2, 199 fF of wiring) pass the kit's DRC, the
+LVS match and extraction, and `make drc` counts no Magic DRC error on either.
+`doc/crossings.rst` records the runs at the three corner crossings, where
+the input stage and bank hold every row (noise figure at most 4.85 dB) and the
+decision path misses three, which also stand in `signoff/pending`.
 
-The calibration keeps the code with most gain at 2.44 GHz, which is code 7 at
-tt, code 3 at both ss corners and code 11 at ff_cold.
+One calibration run took 212 to 229 s of CPU on one thread in that run (the
+twelve runs shared 8 cores with the other benches), against a budget of 240 s.
+The `signoff run` of `signoff/dulna.toml` took 532 s of wall time, the two
+cells' runs 13 and 6 s, and the whole of `.ci/run` 770 s on 8 cores.
+
+The calibration keeps the code with most gain at 2.44 GHz at every corner:
+code 6 at tt, code 3 at both ss corners and code 11 at ff_cold.
 
 ## 3. Drawn core
 
@@ -95,7 +119,10 @@ Each cell has its own configuration of kind analog (`signoff/dulna_input.toml`,
 extraction with netgen LVS and extraction with wire resistance, and one row on
 the cell alone. In `signoff/dulna.toml` both cells are simulated from their
 capacitance-only extraction, with equal fingers merged into one instance each
-by `layout/merge_fingers.tcl` (section 2 names the reason). The project's own
+by `layout/merge_fingers.tcl`. Magic writes every finger as its own
+transistor, which doubled the CPU time of a calibration run, and wire
+resistance slowed it further. The merged netlist gives the same ac and noise
+figures as Magic's (design note 17). The project's own
 rule script `layout/rules.tcl` (KLayout, `layout/rules.drc`) counts LU.b
 violations and wide-line spacing violations on both GDS files.
 
