@@ -566,6 +566,66 @@ spice_run  bank_garbled bank_step {} $bank_a cell_standin standin_garbled.spice
 spice_case bank_garbled bank_garbled [expect_bank $bank_a] fails 1 reason {ngspice}
 
 # ----------------------------------------------------------------------------
+# detloop: wake-up time and loop overshoot
+# ----------------------------------------------------------------------------
+# A first-order wake-up settles within 0.1 mV after tau ln(final/0.1 mV); the
+# bench counts whole RF periods, so the answer is good to about half a
+# period. A second-order loop overshoots a step by exp(-pi z/sqrt(1 - z^2)).
+
+proc expect_detloop {p} {
+    global pi
+    set zeta [dict get $p det_zeta]
+    set overshoot [expr {100*exp(-$pi*$zeta/sqrt(1 - $zeta**2))}]
+    set settle [expr {[dict get $p det_tau]*log([dict get $p det_final]/100e-6)/1e-9}]
+    set step [expr {[dict get $p bias_gain]*2.0}]
+    list \
+        [list startup_ns         $settle                               0.5] \
+        [list vdet_final_mv      [expr {[dict get $p det_final]*1000}] 0.01] \
+        [list overshoot_up_pct   $overshoot                            0.5] \
+        [list overshoot_down_pct $overshoot                            0.5] \
+        [list bias_step_up_mv    $step                                 1%] \
+        [list bias_step_down_mv  [expr {-$step}]                       1%]
+}
+
+set loop_a [dict create det_final 0.4 det_tau 10e-9 det_zeta 0.5 bias_gain -1.5 loop_l 10.132e-6]
+set loop_b [dict create det_final 0.3 det_tau 5e-9  det_zeta 0.3 bias_gain 2.0  loop_l 10.132e-6]
+spice_run  detloop_a detloop {} $loop_a cell_standin standin_detloop.spice
+spice_run  detloop_b detloop {} $loop_b cell_standin standin_detloop.spice
+spice_case detloop_a detloop_a [expect_detloop $loop_a]
+spice_case detloop_b detloop_b [expect_detloop $loop_b]
+
+spice_run  detloop_garbled detloop {} $loop_a cell_standin standin_garbled.spice
+spice_case detloop_garbled detloop_garbled [expect_detloop $loop_a] fails 1 reason {ngspice}
+
+# ----------------------------------------------------------------------------
+# compare: decisions under the logic
+# ----------------------------------------------------------------------------
+# With no offset every 3 mV step up is kept and every one down rejected. A
+# comparator that needs 4 mV keeps none of the three steps up; one that
+# keeps levels 4 mV below the held one keeps all three steps down.
+
+proc expect_compare {p up down} {
+    list \
+        [list above_up      $up                                         0] \
+        [list above_down    $down                                       0] \
+        [list held_error_mv [expr {[dict get $p hold_pedestal]*1000}]   0.02]
+}
+
+set compare_a [dict create cmp_offset 0      hold_pedestal 0.5e-3]
+set compare_b [dict create cmp_offset 4e-3   hold_pedestal -0.3e-3]
+set compare_c [dict create cmp_offset -4e-3  hold_pedestal 0.3e-3]
+foreach {name params up down} [list \
+        compare_a $compare_a 1 0 \
+        compare_b $compare_b 0 0 \
+        compare_c $compare_c 1 3] {
+    spice_run  $name compare {} $params cell_standin standin_compare.spice
+    spice_case $name $name [expect_compare $params $up $down]
+}
+
+spice_run  compare_garbled compare {} $compare_a cell_standin standin_garbled.spice
+spice_case compare_garbled compare_garbled [expect_compare $compare_a 1 0] fails 1 reason {ngspice}
+
+# ----------------------------------------------------------------------------
 # conditions.tcl and make sim
 # ----------------------------------------------------------------------------
 
