@@ -626,6 +626,62 @@ spice_run  compare_garbled compare {} $compare_a cell_standin standin_garbled.sp
 spice_case compare_garbled compare_garbled [expect_compare $compare_a 1 0] fails 1 reason {ngspice}
 
 # ----------------------------------------------------------------------------
+# detpath: levels, hold node and decisions under the logic
+# ----------------------------------------------------------------------------
+# The stand-in's level for a tank amplitude A is offset + k A^2/2, with a
+# ripple of k A^2 |H(2w)| peak to peak through its three filters. The bench
+# reads this small ripple about a tenth high, which its tolerance allows.
+# The held level is the kept level plus the pedestal, and moves by the
+# coupling share of vdet while held. With a positive pedestal code 3 (equal
+# to code 2) is rejected, with a negative one it is kept.
+
+proc detpath_level {p amplitude} {
+    expr {[dict get $p det_offset] + [dict get $p det_k]*$amplitude**2/2.0}
+}
+
+proc expect_detpath {p} {
+    global pi carrier vdd
+    set l60 [detpath_level $p 0.060]
+    set l63 [detpath_level $p 0.063]
+    set c   [dict get $p hold_coupling]
+    set ped [dict get $p hold_pedestal]
+    set w2  [expr {2*2*$pi*$carrier*[dict get $p det_tau]}]
+    set ripple [expr {[dict get $p det_k]*0.063**2/(1 + $w2**2)**1.5*1000}]
+    set decision [expr {($l63 - $l60)*1000}]
+    set amp_step [expr {0.06*(1 + 0.05*3/$decision)}]
+    set step [expr {[detpath_level $p $amp_step] - $l60}]
+    set current [expr {[dict get $p det_current]*1e6}]
+    list \
+        [list code0_sample_mv     [expr {$ped*1000}]                      0.01] \
+        [list decision_mv         $decision                               0.5%] \
+        [list vdet_minus_vbest_mv [expr {-$ped*1000}]                     0.01] \
+        [list coupling_fall       $c                                      1%] \
+        [list coupling_rise       $c                                      1%] \
+        [list settle_down_mv      0                                       0.002] \
+        [list settle_mv           0                                       0.002] \
+        [list ripple_mv           $ripple                                 25%] \
+        [list cal_ua              $current                                0.5%] \
+        [list idle_ua             $current                                0.5%] \
+        [list code                [expr {$ped > 0 ? 2 : 3}]               0] \
+        [list step_up_mv          [expr {((1 - $c)*$step - $ped)*1000}]   0.01] \
+        [list step_down_mv        [expr {(-(1 - $c)*$step - $ped)*1000}]  0.01] \
+        [list above_up            1                                       0] \
+        [list above_down          0                                       0]
+}
+
+set detpath_a [dict create det_offset 0.1 det_k 20 det_tau 0.6e-9 det_current 100e-6 \
+                   hold_coupling 0.1 hold_pedestal 0.2e-3]
+set detpath_b [dict create det_offset 0.2 det_k 10 det_tau 0.6e-9 det_current 50e-6 \
+                   hold_coupling 0.05 hold_pedestal -0.3e-3]
+spice_run  detpath_a detpath {} $detpath_a cell_standin standin_detpath.spice long 1
+spice_run  detpath_b detpath {} $detpath_b cell_standin standin_detpath.spice long 1
+spice_case detpath_a detpath_a [expect_detpath $detpath_a]
+spice_case detpath_b detpath_b [expect_detpath $detpath_b]
+
+spice_run  detpath_garbled detpath {} $detpath_a cell_standin standin_garbled.spice
+spice_case detpath_garbled detpath_garbled [expect_detpath $detpath_a] fails 1 reason {ngspice}
+
+# ----------------------------------------------------------------------------
 # conditions.tcl and make sim
 # ----------------------------------------------------------------------------
 

@@ -140,7 +140,7 @@ The table below lists the commands. Each runs from the repository root.
 | `make pex` | ac, s11 and noise on the extracted core at one condition, as `make sim` |
 | `make crossings` | the shortest benches at the three crossings and one start-up at ff, 1.08 V, 105 C (outside CI, recorded in `doc/crossings.rst`) |
 | `make cosim` | builds the logic for d_cosim with Verilator (`ngspice vlnggen`) |
-| `make test` | RTL testbench in Icarus and Verilator, known-answer tests of the bench measures (all but detpath), the rule script and the finger merge |
+| `make test` | RTL testbench in Icarus and Verilator, known-answer tests of the bench measures, the rule script and the finger merge |
 | `make signoff` | `signoff run signoff/dulna.toml`, every row at every corner |
 | `make model`, `make sweep` | not built yet, they stop with a message |
 
