@@ -73,12 +73,10 @@ tran 10p 565n 0 50p
 * Slots 2, 4 and 6 must be kept, slots 3, 5 and 7 rejected.
 meas tran scan_start when v(track)=vmid rise=1
 let kept = vector(8)
-let k = 1
-while k < 8
-  let at = scan_start + k*60n + 55n
-  meas tran track_at find v(track) at=$&at
-  let kept[k] = track_at gt vmid
-  let k = k + 1
+foreach k 1 2 3 4 5 6 7
+  let at = scan_start + $k*60n + 55n
+  meas tran track_at_$k find v(track) at=$&at
+  let kept[$k] = track_at_$k gt vmid
 end
 let above_up = kept[2]*kept[4]*kept[6]
 let above_down = kept[3] + kept[5] + kept[7]

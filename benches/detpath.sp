@@ -92,18 +92,17 @@ meas tran scan_start when v(track)=vmid rise=1
 meas tran done_at when v(done)=vmid rise=1
 let slot = 60n
 
-* Levels over five RF periods before each strobe
+* Levels over five RF periods before each strobe. Each slot has measures
+* of its own names, since a failed measure keeps an earlier value.
 let vdet_strobe = vector(9)
 let vbest_strobe = vector(9)
-let k = 0
-while k < 9
-  let window_end = scan_start + k*slot + 40n
+foreach k 0 1 2 3 4 5 6 7 8
+  let window_end = scan_start + $k*slot + 40n
   let window_start = window_end - 5/2.44e9
-  meas tran vdet_at avg v(vdet) from=$&window_start to=$&window_end
-  meas tran vbest_at avg v(vbest) from=$&window_start to=$&window_end
-  let vdet_strobe[k] = vdet_at
-  let vbest_strobe[k] = vbest_at
-  let k = k + 1
+  meas tran vdet_at_$k avg v(vdet) from=$&window_start to=$&window_end
+  meas tran vbest_at_$k avg v(vbest) from=$&window_start to=$&window_end
+  let vdet_strobe[$k] = vdet_at_$k
+  let vbest_strobe[$k] = vbest_at_$k
 end
 
 * Block current over slots 1 to 8, and from 100 ns after done

@@ -6,7 +6,9 @@
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
-* Sets the centre near 2.44 GHz at code 7 with the other tank loads
+* Trimmed on the extracted bank and input stage, so that the range sits
+* about 2.44 GHz on typical capacitors (+7.9/-7.7% at tt) and stays two
+* codes inside at the capacitor corners
 XCF   tank vss  cap_cmim w=29.6u l=29.6u
 
 * ----------------------------------------------------------------------------

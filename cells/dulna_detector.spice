@@ -36,7 +36,7 @@ XCR   vdd        gate_ref  cap_cmim w=8.16u l=8.16u
 * 14 kohm: bias recovers in 2 ns; seen from the tank, above 20 kohm
 XRBS  gate_sig   bias      vss rppd w=0.5u l=27.3u
 XRBR  gate_ref   bias      vss rppd w=0.5u l=27.3u
-* Wide and short: near weak inversion at 43 uA, the steepest rectification
+* Wide and short: near weak inversion at 50 uA, the steepest rectification
 XNSG  bias       gate_sig  common vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 * Half the signal device, a third of the tail
 XNRF  rect_out   gate_ref  common vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u

@@ -3,9 +3,11 @@ Design notes
 ============
 
 Each note below records a design failure met while the circuit and the
-drawn core were built: what failed, its cause and the fix. Figures come from
-schematic runs at the corner named unless a note says that they come from an
-extracted cell.
+drawn core were built: what failed, its cause and the fix. The bench and
+corner of each figure are named beside it. Notes 1 to 15 come from
+schematic runs. From note 16 on, the input stage and the bank are the
+extracted cells wherever a note does not say otherwise, while the detector,
+track-and-hold and comparator stay schematics.
 
 1. Tank centred at 3.18 GHz
 ===========================
@@ -308,3 +310,22 @@ name vdd resolved to the node vector, so an echo of a figure that used it
 printed a whole vector and failed. A one-period ``meas avg`` window snaps to
 time points and read up to 8% of false overshoot in the bias-step run, so
 detloop averages over whole periods of a linearised waveform.
+
+29. Extraction that read back the project's own netlist
+=======================================================
+
+Once ``signoff/dulna.toml`` named the merged netlists as the cells'
+extraction, ``signoff extract`` on that configuration wrote the merged
+netlist back, and the merge stopped on instances that already carried m.
+``make layout`` now extracts from ``layout/extract.toml``, a configuration of
+its own outside ``signoff/`` that holds the two cells with capacitance only
+and no netlist of the project's.
+
+30. Stand-in switches that stayed open in AC
+============================================
+
+The first stand-in bank for the ``bank_step`` known-answer test switched its
+capacitors with ngspice's voltage-controlled switch. Its operating point
+showed every control pin at the right level, yet every AC run read the fixed
+capacitor alone, because the switch keeps its initial off state into an AC
+analysis. The stand-in now uses a behavioural conductance for each bit.
