@@ -33,7 +33,7 @@ RF 50 ohm ─Cc── RFIN ── M1 ── M2 ────────┼──
 ## 2. Results
 
 Every figure below comes from the `signoff run` that `.ci/run` made on a
-clean clone of commit e1695e4, worst over the four corners of the
+clean clone of commit 2fd817d, worst over the four corners of the
 specification (tt 1.2 V 27 C, ss_hot 1.08 V 105 C, ss_cold 1.08 V -40 C,
 ff_cold 1.32 V -40 C) unless a corner is named. "Extracted" means that the
 input stage and the tuning bank were simulated from their layout, extracted
@@ -88,13 +88,14 @@ LVS match and extraction, and `make drc` counts no Magic DRC error on either.
 the input stage and bank hold every row (noise figure at most 4.85 dB) and the
 decision path misses three, which also stand in `signoff/pending`.
 
-One calibration run took 230 to 265 s of CPU on one thread in that run (the
+One calibration run took 213 to 227 s of CPU on one thread in that run (the
 twelve runs shared 8 cores with the other benches), against a budget of
-240 s. Two earlier clean-clone runs of the same circuit gave 212 to 229 s and
-221 to 254 s, and one run alone at tt took 218 s, so the figure moves with
-the load on the machine and the budget stands in `signoff/pending`. The
-`signoff run` of `signoff/dulna.toml` took 606 s of wall time, the two cells'
-runs 14 and 10 s, and the whole of `.ci/run` 988 s on 8 cores.
+240 s. Three earlier clean-clone runs of the same circuit gave 212 to 229 s,
+221 to 254 s and 230 to 265 s, and one run alone at tt took 218 s, so the
+figure moves with the load on the machine and the budget stands in
+`signoff/pending`. The `signoff run` of `signoff/dulna.toml` took 546 s of
+wall time, the two cells' runs 14 and 6 s, and the whole of `.ci/run` 856 s
+on 8 cores.
 
 The calibration keeps the code with most gain at 2.44 GHz at every corner:
 code 6 at tt, code 3 at both ss corners and code 11 at ff_cold.
