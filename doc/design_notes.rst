@@ -289,18 +289,25 @@ follower tail is four copies (200 uA).
 27. Detector start-up from sleep
 ================================
 
-The detector settles within 0.1 mV only 88 to 105 ns after it wakes from
-sleep (detloop, final design), against the 50 ns of the code-0 slot that follow the release.
-Waking the tails lifts vbn through their gate-drain capacitance, and vbn
-recovers against the 8.2 pF of CG1 over about 40 ns, while VDET creeps with
-it. Three designs were run: the first cut's tails (32.8 to 102.9 ns), copies
-of the new M3 with a two-copy follower (58.6 to 90.2 ns), and the same with a
-four-copy follower (88.5 to 104.5 ns, kept for the tracking of note 26). The held code-0 level still lands
-within 0.5 mV of VDET at every corner (row code0_sample), since track stays
-high to the end of the slot, but VDET creeps on by a few tenths of a
-millivolt into code 1. The row stays unmet in ``signoff/pending``. A fix would
-keep the tails' drains from collapsing during sleep, or wake the detector a
-slot earlier from the logic.
+The detector settled within 0.1 mV only 88 to 105 ns after it woke from
+sleep (detloop), against the 50 ns of the code-0 slot that follow the
+release. Three designs missed: the first cut's tails (32.8 to 102.9 ns),
+copies of the new M3 with a two-copy follower (58.6 to 90.2 ns), and the same
+with a four-copy follower (88.5 to 104.5 ns). Two causes showed in the
+waveforms at tt and ss_cold. Each tail switched off fell into triode, and
+waking it kicked vbn through its gate; vbn then recovered against CG1 over
+about 100 ns while VDET crept by 0.3 mV. The rectifier's common node
+floated up to 0.9 V in sleep, and at wake it slewed down on the 50 uA tail,
+which overshot VDET by up to 150 mV.
+
+The rectifier now stays biased in sleep, and the follower's tail current is
+steered to vdd while asleep instead of being switched off. Only the gain
+stage sleeps, and VDET is still parked at vss. Start-up is 38.5 to 46.3 ns
+at the four corners (detloop), and the other detpath rows are unchanged.
+Idle power at tt rose from 2.73 to 3.03 mW (power, schematic of the
+detector), inside the 3.5 mW budget. Steering the rectifier and gain-stage
+tails as well gave 54.5 ns at tt, because the rectifier's nodes still
+started from vdd.
 
 28. Bench traps in the decision-path benches
 ============================================
@@ -329,3 +336,19 @@ capacitors with ngspice's voltage-controlled switch. Its operating point
 showed every control pin at the right level, yet every AC run read the fixed
 capacitor alone, because the switch keeps its initial off state into an AC
 analysis. The stand-in now uses a behavioural conductance for each bit.
+
+31. Decision signal at the hot crossings
+========================================
+
+At ff, 1.08 V, 105 C and at ss, 1.08 V, 105 C, both with bcs passives, the
+decision signal for 63 against 60 mV of tank amplitude is 2.14 and 2.45 mV
+against the 3 mV budget (make crossings). Two changes were run at the three
+crossings and the four corners. Source degeneration of the gain stage at
+1.0 instead of 1.5 kohm gave 2.28 mV at ff, 1.08 V, 105 C, and rectifier
+loads 30% larger gave 2.43 mV. Both took same_level past 0.2 mV (0.245 mV at
+ff, 1.32 V, -40 C with wcs passives, and 0.267 mV at ss_cold), so neither was
+kept. The weak point is the rectifier's conversion when hot with low
+resistor values, not the gain stage. The comparator still keeps 3 mV up and
+rejects 3 mV down at every crossing, and the calibration at ff, 1.08 V,
+105 C keeps the right code.
+
