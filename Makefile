@@ -12,7 +12,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/dulna_cal_cosim.so
 COSIM_RTL := rtl/dulna_cal_cosim.sv rtl/dulna_cal.sv
 
-.PHONY: all sim cal cosim test signoff layout drc lvs pex crossings model sweep clean
+.PHONY: all sim cal cosim test signoff layout drc lvs pex crossings plots model sweep clean
 
 all: cosim
 
@@ -142,6 +142,15 @@ crossings: layout cosim
 	$(SIGNOFF) sim crossings/dulna_crossings.toml cal --corner ff_hot_low \
 	    --samples 0 --out build/crossings_cal || status=$$?; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+# Outside CI: the curve runs of doc/plots/plots.toml on the extracted core,
+# then gnuplot into doc/plots/*.png.
+
+plots: layout cosim
+	tclsh doc/plots/plots.tcl
 
 # ----------------------------------------------------------------------------
 # Not built yet
