@@ -12,7 +12,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/dulna_cal_cosim.so
 COSIM_RTL := rtl/dulna_cal_cosim.sv rtl/dulna_cal.sv
 
-.PHONY: all sim cal cosim test signoff layout drc lvs pex crossings plots model sweep clean
+.PHONY: all sim cal cosim test signoff layout drc lvs pex crossings plots flow model sweep clean
 
 all: cosim
 
@@ -142,6 +142,14 @@ crossings: layout cosim
 	$(SIGNOFF) sim crossings/dulna_crossings.toml cal --corner ff_hot_low \
 	    --samples 0 --out build/crossings_cal || status=$$?; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Calibration logic through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+# Routed under build/flow, then timed at the slow and fast Liberty corners
+
+flow:
+	tclsh flow/run.tcl
 
 # ----------------------------------------------------------------------------
 # Datasheet curves

@@ -1,0 +1,8 @@
+# ============================================================================
+# fastroute.tcl              global routing layers of dulna_cal
+# ============================================================================
+
+# 30% of each layer's capacity held back, so detailed routing converges fast
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
