@@ -228,8 +228,32 @@ foreach name [dict keys $pending] {
     outcome 0 $name "no result from measure.tcl"
 }
 
+# ----------------------------------------------------------------------------
+# Case scripts of the flow, logic, model and datasheet scripts
+# ----------------------------------------------------------------------------
+# Each prints one PASS or FAIL line a case. A script that stops, or prints
+# no case, fails.
+
+set case_names {}
+foreach script {flow_cases.tcl datasheet_cases.tcl} {
+    set failed [catch {exec tclsh [file join $root tests $script] 2>@1} text]
+    set count 0
+    foreach line [split $text \n] {
+        if {[regexp {^(PASS|FAIL) (\S+) ?(.*)$} $line -> verdict name detail]} {
+            outcome [expr {$verdict eq "PASS"}] $name $detail
+            lappend case_names $name
+            incr count
+        } elseif {[string trim $line] ne ""} {
+            puts $line
+        }
+    }
+    if {$failed || $count == 0} {
+        outcome 0 $script "the script stopped or printed no case"
+    }
+}
+
 foreach name [dict keys $known] {
-    if {$name ni [split $names \n] && $name ni $rule_cases} {
+    if {$name ni [split $names \n] && $name ni $rule_cases && $name ni $case_names} {
         puts stderr "warning: known_misses.txt names $name, which is no case"
     }
 }
