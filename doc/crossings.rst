@@ -10,15 +10,14 @@ crossings remain.
 1. Run
 ======
 
-The figures come from one run of ``make crossings`` on the files committed
-as fd9d195 (the layout scripts' shared procedures moved to their own file
-during the run, which left the extracted netlists unchanged), with the input stage and the bank extracted (capacitance only, equal
-fingers merged) and the detector, track-and-hold and comparator as
-schematics. It ran ``ac``, ``s11``, ``noise``, ``bias`` and ``detpath`` at
-each crossing and one start-up transient (``cal``, no mismatch) at ff,
-1.08 V, 105 C with bcs passives, the crossing with the least noise-figure
-margin. The configuration is ``crossings/dulna_crossings.toml``, which CI does
-not run.
+The figures come from the steps of ``make crossings``, run one at a time with
+``signoff sim`` on the files committed as ae45a68, with the input stage and
+the bank extracted (capacitance only, equal fingers merged) and the detector,
+track-and-hold and comparator as schematics. ``ac``, ``s11``, ``noise``,
+``bias`` and ``detpath`` ran at each crossing, and one start-up transient
+(``cal``, no mismatch) ran at ff, 1.08 V, 105 C with bcs passives, the
+crossing with the least noise-figure margin. The configuration is
+``crossings/dulna_crossings.toml``, which CI does not run.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +59,7 @@ bank holds at every crossing.
      - ff_cold_wcs
      - Limit or budget
    * - Gain at 2.44 GHz (dB)
-     - 15.30
+     - 15.31
      - 15.48
      - 19.75
      - 11 (budget 12 extracted)
@@ -75,14 +74,14 @@ bank holds at every crossing.
      - 2.61
      - 6 (budget 5.6 extracted)
    * - Ripple (dB)
-     - 0.86
-     - 0.78
-     - 0.91
+     - 0.85
+     - 0.77
+     - 0.88
      - 3
    * - Rollett K, least over 0.1 to 10 GHz
-     - 4.76
-     - 4.58
-     - 5.39
+     - 4.75
+     - 4.57
+     - 5.38
      - 1
    * - Code with most gain at 2.44 GHz
      - 10
@@ -130,10 +129,8 @@ bank holds at every crossing.
      - 2.26
      -
 
-The Rollett K figures come from an earlier run of ``signoff sim
-crossings/dulna_crossings.toml ac s11 noise bias stab``, made before the
-detector's tails were last changed (``make crossings`` has no stability
-bench). Its gain figures differ from those above by 0.002 dB at most.
+The Rollett K figures come from a run of ``stab`` at the three crossings on
+the same files (``make crossings`` has no stability bench).
 
 3. Decision path
 ================
@@ -148,14 +145,14 @@ bench). Its gain figures differ from those above by 0.002 dB at most.
      - ff_cold_wcs
      - Limit
    * - Decision signal, 63 against 60 mV of tank amplitude (mV)
-     - **2.14**
-     - **2.45**
-     - 4.94
+     - **2.03**
+     - **2.35**
+     - 4.78
      - 3
    * - One level applied twice, VDET minus VBEST (mV)
-     - 0.078
-     - 0.039
-     - **0.217**
+     - 0.049
+     - 0.015
+     - 0.188
      - +-0.2
    * - Comparator keeps 3 mV up, rejects 3 mV down
      - yes, yes
@@ -168,35 +165,35 @@ bench). Its gain figures differ from those above by 0.002 dB at most.
      - 0.052, 0.051
      - 0.1
    * - Code-0 sample, VBEST minus VDET (mV)
-     - -0.029
-     - -0.011
-     - -0.088
+     - 0.058
+     - 0.121
+     - -0.089
      - +-0.5
    * - Detector settling 30 ns after reset (mV)
      - -0.014
      - 0.004
-     - -0.083
+     - -0.081
      - +-0.1
    * - Detector ripple (mV)
-     - 0.021
+     - 0.017
+     - 0.015
      - 0.019
-     - 0.023
      - 0.1
 
-Three figures miss their rows here, shown in bold. The decision signal is
-lowest at high temperature with fast passives, where both the rectifier's
-conversion gain and the rppd loads of the envelope stage are expected to be
-lowest; no run has yet separated the two. At ff, 1.32 V, -40 C with wcs passives the follower leaves
-0.217 mV of a new level after the 10 ns track phase. The comparator still
-keeps every 3 mV step up and rejects every 3 mV step down at these crossings,
-and the start-up transient below still keeps the right code. The three
-misses stand in ``signoff/pending`` until the detector is mended.
+The decision signal misses its 3 mV budget at both hot crossings with fast
+passives, shown in bold. It is lowest at high temperature with low resistor
+values. A gain stage with less degeneration and rectifier loads 30% larger
+were both run (design note 31): each raised the figure at ff, 1.08 V, 105 C by
+less than 0.3 mV and took the level error past 0.2 mV elsewhere, so neither
+was kept. The comparator still keeps every 3 mV step up and rejects every
+3 mV step down at these crossings, and the start-up transient below keeps
+the right code. The miss stands in ``signoff/pending`` with its figures.
 
 4. Start-up at ff, 1.08 V, 105 C with bcs passives
 ==================================================
 
 The whole circuit calibrated to code 10, the code that ``ac`` finds closest
-at this crossing. Its centre is 2.4593 GHz, 0.79% from 2.44 GHz (limit 2%),
-and the transient gain after calibration is 15.36 dB (limit 11 dB). The reset
-code sat 3.89% away. Calibration took 1015.3 ns from enable (limit 1200 ns),
-and the run took 195 s of CPU.
+at this crossing. Its centre is 2.4588 GHz, 0.77% from 2.44 GHz (limit 2%),
+and the transient gain after calibration is 15.37 dB (limit 11 dB). The reset
+code sat 3.87% away. Calibration took 1015.3 ns from enable (limit 1200 ns),
+and the run took 192 s of CPU.
