@@ -161,11 +161,28 @@ plots: layout cosim
 	tclsh doc/plots/plots.tcl
 
 # ----------------------------------------------------------------------------
-# Not built yet
+# Real-number model
 # ----------------------------------------------------------------------------
+# make model fits the model at one condition and compares it with the
+# transistors. At tt with the default supply and temperature, the fit also
+# replaces model/dulna_params.svh, the copy that the logic bench compiles.
 
-model sweep:
-	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 1
+model: layout
+	@options=$$(tclsh scripts/conditions.tcl "$(CORNER)" "$(VDD)" "$(TEMP)") || exit 2; \
+	rm -rf build/model; status=0; \
+	$(SIGNOFF) sim $(CONFIG) model $$options --out build/model || status=$$?; \
+	params=build/model/spec/model/tt/dulna_params.svh; \
+	if [ $$status -eq 0 ] && [ "$(CORNER)" = tt ] && [ -z "$(VDD)$(TEMP)" ]; then \
+	    test -f $$params || { echo "error: the model bench wrote no $$params" >&2; exit 1; }; \
+	    cp $$params model/dulna_params.svh; \
+	    echo "model/dulna_params.svh rewritten from $$params"; \
+	fi; \
+	exit $$status
+
+# Gain of every code against frequency and a two-tone test, on the model as
+# fitted at tt, into model/results
+sweep:
+	tclsh model/sweep.tcl
 
 clean:
 	rm -rf build

@@ -754,6 +754,18 @@ proc build_deck {label} {
     set lines [split [read_text [file join $root benches [dict get $entry bench].sp]] \n]
     set out [list [lindex $lines 0] {*}[header_lines [dict get $entry params]]]
 
+    # The start-up circuit shared by cal and the datasheet trace is read in
+    # place, so that its include of the top can be swapped below
+    set expanded {}
+    foreach line $lines {
+        if {[regexp {^\.include\s+\$ROOT/benches/cal_circuit\.inc\s*$} $line]} {
+            lappend expanded {*}[split [read_text [file join $root benches cal_circuit.inc]] \n]
+        } else {
+            lappend expanded $line
+        }
+    }
+    set lines $expanded
+
     # A bench that instantiates one cell by name gets its stand-in included
     # here, as signoff supplies the cell; the others swap the whole circuit.
     set includes 1

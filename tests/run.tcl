@@ -235,8 +235,8 @@ foreach name [dict keys $pending] {
 # no case, fails.
 
 set case_names {}
-foreach script {flow_cases.tcl datasheet_cases.tcl} {
-    set failed [catch {exec tclsh [file join $root tests $script] 2>@1} text]
+foreach script {flow_cases.tcl logic_cases.tcl model_cases.tcl datasheet_cases.tcl} {
+    set stopped [catch {exec tclsh [file join $root tests $script] 2>@1} text]
     set count 0
     foreach line [split $text \n] {
         if {[regexp {^(PASS|FAIL) (\S+) ?(.*)$} $line -> verdict name detail]} {
@@ -247,7 +247,7 @@ foreach script {flow_cases.tcl datasheet_cases.tcl} {
             puts $line
         }
     }
-    if {$failed || $count == 0} {
+    if {$stopped || $count == 0} {
         outcome 0 $script "the script stopped or printed no case"
     }
 }
