@@ -19,14 +19,14 @@ set rows {
     {nf          "Noise figure at 2.44 GHz"                        dB    2 "6 max"}
     {ripple      "Gain ripple, 2.400 to 2.4835 GHz"                dB    2 "3 max"}
     {stability   "Rollett K, least from 0.1 to 10 GHz"             ""    2 "1 min"}
-    {power       "Supply power, calibration idle"                  mW    2 "6 max"}
+    {power       "Supply power, calibration idle"                  mW    2 "6 max" tt}
     {function    "Transient gain after calibration"                dB    2 "11 min"}
     {fc_error    "Centre of the calibrated code from 2.44 GHz"     %     2 "2 max"}
     {fc_spread   "Centre of the reset code from 2.44 GHz"          %     2 ""}
     {cal_time    "Calibration time from enable"                    ns    1 "1200 max"}
     {tune_up     "Tuning range above 2.44 GHz, code 0"             %     2 "6 min" tt}
     {tune_down   "Tuning range below 2.44 GHz, code 15"            %     2 "6 min" tt}
-    {model_gain  "Model gain against transistors"                  dB    2 "1 max"}
+    {model_gain  "Model gain against transistors"                  dB    3 "1 max"}
     {iip3        "Input IP3 (model)"                               dBm   1 "-10 min (stretch)"}
 }
 

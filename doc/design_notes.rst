@@ -352,3 +352,17 @@ resistor values, not the gain stage. The comparator still keeps 3 mV up and
 rejects 3 mV down at every crossing, and the calibration at ff, 1.08 V,
 105 C keeps the right code.
 
+
+32. Calibration run over its CPU budget under load
+==================================================
+
+One calibration run took 212 to 265 s of CPU on one thread in the
+clean-clone CI runs before the detector was changed (note 27), where the
+twelve runs of the cal bench share 8 cores with the other benches, against
+a budget of 240 s. Capacitance-only extraction and merged fingers had taken
+it from 337 s to that figure (note 17). The KLU solver was tried on the same
+deck at tt and gave 198 s against 195 s for the default solver, with the
+same calibrated code, so it was not kept: the PSP device evaluations, not
+the matrix, set the time. The clean-clone CI run of 30183a0, with the
+detector of note 27, took 181 to 188 s for all twelve runs. No run separated
+the share of the detector change from that of the machine's load.

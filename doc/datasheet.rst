@@ -1,0 +1,414 @@
+=====================================
+dulna 2.44 GHz low-noise amplifier
+=====================================
+
+1. Description
+==============
+
+dulna is a 2.44 GHz cascoded common-gate low-noise amplifier for the 2.4 GHz
+receiver of a wireless microcontroller, delivered as hard IP on IHP SG13G2
+with sg13_lv devices, rppd resistors and cap_cmim capacitors. It runs from
+1.2 V (1.08 to 1.32 V) over -40 to 105 C and gives 16 to 19 dB of voltage
+gain from its input pin into a mixer's input pair.
+
+The input device's source takes the RF signal and returns to ground through
+a 10 nH lumped choke, which resonates the input capacitance at 2.44 GHz, so
+the input matches 50 ohm through 1/gm. A cascode drives an LC tank with a
+2 nH coil. Both gates are biased by a cascode current mirror, two stacked
+diode-connected devices fed by a 50 uA reference current, and MIM capacitors
+hold those gates at AC ground. An rppd replica of the choke's resistance
+under the lower diode keeps the mirror ratio exact at DC.
+
+A 4-bit binary MIM bank on the tank is centred at start-up. While a -25 dBm
+tone at 2.44 GHz reaches the input, the calibration logic steps through all
+16 codes. An envelope detector, a track-and-hold and a StrongARM comparator
+keep the code with the largest envelope, and the logic applies it and
+freezes. An override code can replace the result at any time.
+
+The figure below shows the blocks. The choke and the coil are lumped models
+outside the drawn core.
+
+.. code-block:: text
+
+                     VDD ──┬────────────────┐
+                   coil 2 nH, Q 12          │ IREF 50 uA
+                           │                │
+   RF 50 ohm ─Cc── RFIN ── M1 ── M2 ────────┼── TANK ──┬── dulna_bank (4-bit MIM)
+                    │      │     │          │          ├── Cout 1 pF ── OUT
+                  choke   CG1   CG2     M4 diode       └── dulna_detector ── VDET
+                10 nH, Q 10│    │       M3 diode              │
+                    │      └────┴── bias mirror               ├── dulna_th ── VBEST
+                   VSS                                        └── dulna_comparator ── ABOVE
+              CLK, ENABLE, OVERRIDE_EN, OVERRIDE_CODE ──► dulna_cal ──► CODE, DET_RESET,
+                                                                        TRACK, STROBE, DONE
+
+2. Pins
+=======
+
+The analog core (``dulna_analog``) has the pins below. The drawn part of it
+is the input stage (``dulna_input``) and the tuning bank (``dulna_bank``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 60
+
+   * - Pin
+     - Type
+     - Function
+   * - rfin
+     - RF in
+     - Input, AC-coupled from the 50 ohm port. The choke returns it to vss.
+   * - out
+     - RF out
+     - Output through the 1 pF coupling MIM, into the mixer's input pair
+   * - iref
+     - bias in
+     - 50 uA reference current, sunk by the core from a PMOS source
+   * - code3 to code0
+     - digital in
+     - Bank code from the logic (code 0 is the highest frequency)
+   * - det_reset
+     - digital in
+     - Detector reset. Held high for 35 ns or more, it puts the detector to sleep
+   * - track
+     - digital in
+     - Track-and-hold follows VDET while high
+   * - strobe
+     - digital in
+     - Comparator clock
+   * - above
+     - digital out
+     - Comparator result, high when VDET exceeds VBEST
+   * - vdd, vss
+     - supply
+     - 1.2 V supply and ground
+
+The calibration logic (``dulna_cal``, synthesisable SystemVerilog) has the
+pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 54
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 50 MHz clock. Both edges are used
+   * - rst_n
+     - in
+     - Asynchronous reset, active low. Leaves code 7 applied
+   * - enable
+     - in
+     - A rising edge starts one calibration. Dropped during the scan, it aborts
+   * - override_en
+     - in
+     - Applies override_code at once and stops the loop
+   * - override_code[3:0]
+     - in
+     - Code applied while override_en is high
+   * - above
+     - in
+     - From the comparator
+   * - code[3:0], det_reset, track, strobe
+     - out
+     - To the analog core
+   * - done
+     - out
+     - High once the calibrated code is applied
+
+3. Operating conditions
+=======================
+
+The circuit is specified under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Reference current
+     -
+     - 50
+     -
+     - uA
+   * - Calibration tone at 2.44 GHz, available from 50 ohm
+     -
+     - -25
+     -
+     - dBm
+   * - Clock
+     -
+     - 50
+     -
+     - MHz
+   * - Input choke, lumped (Q 10 at 2.44 GHz)
+     -
+     - 10
+     -
+     - nH
+   * - Tank coil, lumped (Q 12 at 2.44 GHz)
+     -
+     - 2
+     -
+     - nH
+
+The process corners of the sign-off are tt (1.2 V, 27 C), ss_hot (1.08 V,
+105 C, wcs passives), ss_cold (1.08 V, -40 C, wcs passives) and ff_cold
+(1.32 V, -40 C, bcs passives).
+
+4. Electrical characteristics
+=============================
+
+The table gives the least, typical (tt) and greatest value of each figure
+over the four corners. The extracted view simulates the input stage and the
+bank from their layout (Magic extraction with capacitance only), with the
+detector, track-and-hold and comparator as schematics. The schematic view
+simulates every block from its schematic with junction areas and estimated
+wire loads, and the drawn cells lose the wiring that their layout adds,
+which is why the schematic tank sits higher in frequency. The model rows
+compare the real-number model with the extracted transistors. The extracted
+and model figures come from the ``signoff run`` of the clean-clone CI on
+commit 30183a0, the schematic figures from ``signoff sim --schematic`` of
+ac, s11, noise, stab and power on the same circuit (commit fc11b69). The
+table is generated by ``doc/datasheet_tables.tcl`` from the two runs'
+``values.csv``.
+
+.. include:: datasheet_figures.rst
+
+The noise figure comes from .noise with the bank static and the source
+resistor's noise taken at 290 K. ngspice has no periodic noise analysis, so
+the calibration circuits' own switching noise is not in it. Supply power is
+specified at tt with the calibration idle, and the tuning range at tt. The
+transient gain and the centre error come from one start-up calibration of the
+whole circuit with the logic in d_cosim. Eight fixed-seed mismatch samples at
+tt give the spread of the centre error, which is listed in the README.
+
+5. Calibration timing
+=====================
+
+The logic steps through the codes on both clock edges after a two-flop
+synchroniser on enable. Each code takes three clock cycles. The table lists
+the six half cycles of one code slot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 56
+
+   * - Half cycle
+     - Signal
+     - Action
+   * - 1
+     - det_reset high
+     - Code k applied to the bank
+   * - 2 to 4
+     -
+     - Detector settles (30 ns)
+   * - 5
+     - strobe high
+     - Comparator decides VDET against VBEST
+   * - 6
+     - track high if kept
+     - VBEST takes the new level
+
+Code 0 is always kept, and track stays high through its whole slot, because
+the held level starts from a stale value after idle. The whole sequence has
+the phases below, counted in clock cycles from the rising edge of enable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14
+
+   * - Phase
+     - Cycles
+     - Time (ns)
+   * - Synchroniser and start
+     - 3
+     - 60
+   * - Codes 0 to 15, three cycles each
+     - 48
+     - 960
+   * - Calibrated code applied, done high
+     - 51 in all
+     - 1020
+
+The whole-circuit transient gives 1015.3 ns from the enable edge to done at
+every corner (cal, extracted view, CI run on 30183a0). After done the strobe stops and the
+detector sleeps. With override_en high the bank takes override_code within
+one gate delay and the loop stays idle. Reset applies code 7.
+
+6. Power
+========
+
+The core draws 3.03 mW at tt with the calibration idle (power, extracted
+view, CI run on 30183a0), about 2.5 mA from 1.2 V. M1 carries 43 times the
+50 uA reference (2.15 mA). In sleep the detector keeps its rectifier and the
+output follower's tail biased (0.25 mA), so that waking does not disturb
+the input stage's bias. The reference current source and the mixer's input
+pair are outside the core.
+
+7. Layout
+=========
+
+The drawn core is two cells. Each was drawn by a Magic Tcl script that
+places the kit's own devices and paints the wiring at typed coordinates.
+Signoff's own configurations of the two cells run the kit's DRC, LVS with
+netgen and extraction. The areas below are signoff's figures from the CI run
+on 30183a0, and the wiring is Magic's extracted capacitance on the ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 20 30
+
+   * - Cell
+     - Area (um2)
+     - Wiring on ports (fF)
+     - Contents
+   * - dulna_input
+     - 14,622
+     - 504
+     - M1 to M4, choke-drop replica, CG1 8.2 pF, CG2 5.5 pF, substrate ring
+   * - dulna_bank
+     - 6,526
+     - 199
+     - Fixed and four binary MIMs, NMOS switches, rppd bias, local inverters
+
+.. image:: plots/dulna_input_layout.png
+   :width: 60%
+
+.. image:: plots/dulna_bank_layout.png
+   :width: 60%
+
+8. Real-number model
+====================
+
+``model/dulna.sv`` (module ``dulna_model``) is a real-number SystemVerilog
+model of the LNA for the chip's simulations. It steps at a fixed 25 ps and
+contains the calibration logic ``rtl/dulna_cal.sv`` unchanged. Its linear
+parts (source, coupling MIM, input pin with the choke, tank with its coil)
+form one state-space system per code, which is discretised exactly at start
+of simulation, so the 25 ps step moves no resonance. The input stage draws
+i = gm v + g2 v^2 + g3 v^3 from the pin into the tank, with gm complex from
+y21. The detector, track-and-hold and comparator are an envelope with a
+first-order settling time, a held level and an offset.
+
+The parameters are fitted at each corner from runs of the blocks alone, never
+from the whole LNA's gain. ``make model`` simulates, through the same netlists
+as the sign-off, the input stage alone for its y-parameters, the bank with
+the coil alone at every code, the other tank loads, a two-tone transient of
+the input stage and the detector alone. It then runs the model's own
+calibration and compares its gain at 2.44 GHz with the whole transistor LNA.
+At tt with the default supply and temperature it also rewrites
+``model/dulna_params.svh``, the fitted values that the model includes.
+
+The model has the ports below. rf_source must be updated every 25 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 52
+
+   * - Port or parameter
+     - Type
+     - Function
+   * - rf_source
+     - real in
+     - Open-circuit voltage of the 50 ohm source (V)
+   * - out
+     - real out
+     - Signal at the mixer input (V), without its DC bias
+   * - clk, rst_n, enable, override_en, override_code
+     - logic in
+     - As the logic's pins
+   * - code, done
+     - logic out
+     - As the logic's pins
+   * - TANK_SHIFT_PCT
+     - parameter
+     - Offset of the tank capacitance (%), for tests of the logic
+   * - COMPARATOR_OFFSET
+     - parameter
+     - Comparator input offset (V)
+
+Compile it with ``rtl/dulna_cal.sv`` and the folder of ``dulna_params.svh``
+on the include path, in Verilator (``--binary --timing``) or Icarus
+(``-g2012``). The model does not contain the detector's wake-up from sleep,
+the hold node's coupling to VDET or the comparator's kickback.
+
+The table gives the model against the transistors at the four corners, from
+the model bench of the CI run on 30183a0. Each side calibrates on its own,
+the model by its own start-up and the transistors by the most gain at
+2.44 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 16 16 14 14
+
+   * - Corner
+     - Code, model and transistors
+     - Gain, model (dB)
+     - Gain, transistors (dB)
+     - Difference (dB)
+     - Model IIP3 (dBm)
+   * - tt
+     - 6, 6
+     - 17.878
+     - 17.875
+     - 0.003
+     - 5.87
+   * - ss_hot
+     - 3, 3
+     - 16.377
+     - 16.372
+     - 0.005
+     - 6.86
+   * - ss_cold
+     - 3, 3
+     - 19.101
+     - 19.098
+     - 0.003
+     - 4.84
+   * - ff_cold
+     - 11, 11
+     - 18.992
+     - 18.990
+     - 0.003
+     - 5.41
+
+A two-tone transient of the whole transistor LNA at tt, code 6, at -20 dBm
+a tone (``model/fit.tcl --lna-twotone``, run once outside CI), gave an IIP3
+of +5.83 dBm, against +5.87 dBm from the model at the same level.
+
+``make sweep`` records the model's gain at every code from 2.2 to 2.7 GHz
+and a two-tone test at 2.43 and 2.45 GHz in ``model/results``, each file
+naming the commit that made it.
+
+9. Curves
+=========
+
+The curves below were drawn by ``doc/plots/plots.tcl`` (``make plots``) from
+runs of ``doc/plots/plots.toml`` on the extracted core at tt, with the
+circuit of commit ae45a68, which the later commits leave unchanged. The
+temperature curve keeps the tt process and 1.2 V.
+
+.. image:: plots/gain_codes.png
+
+.. image:: plots/s11_nf.png
+
+.. image:: plots/temperature.png
+
+.. image:: plots/caltrace.png

@@ -33,7 +33,7 @@ RF 50 ohm ─Cc── RFIN ── M1 ── M2 ────────┼──
 ## 2. Results
 
 Every figure below comes from the `signoff run` that `.ci/run` made on a
-clean clone of commit 2fd817d, worst over the four corners of the
+clean clone of commit 30183a0, worst over the four corners of the
 specification (tt 1.2 V 27 C, ss_hot 1.08 V 105 C, ss_cold 1.08 V -40 C,
 ff_cold 1.32 V -40 C) unless a corner is named. "Extracted" means that the
 input stage and the tuning bank were simulated from their layout, extracted
@@ -41,64 +41,77 @@ by Magic with capacitance only and with equal fingers merged, while the
 detector, track-and-hold and comparator are still schematics with junction
 areas and estimated wire loads. Signoff's own table calls every such row "on
 the schematic", because part of the circuit is. The cells' own rows use the
-extraction with wire resistance.
+extraction with wire resistance. `signoff run` ended SIGNOFF PASS on all
+three configurations, and all four planted faults were caught. The
+datasheet (`doc/datasheet.rst`) gives the least, typical and greatest value
+of each figure for the extracted and schematic views.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
 | Voltage gain at 2.44 GHz, calibrated code (ac) | at least 11 dB | 16.37 dB | ss_hot | extracted |
-| S11, 2.400 to 2.4835 GHz | at most -8 dB (stretch -10 dB) | -14.43 dB | ff_cold | extracted |
+| S11, 2.400 to 2.4835 GHz | at most -8 dB (stretch -10 dB) | -14.45 dB | ff_cold | extracted |
 | Noise figure at 2.44 GHz, .noise, source at 290 K | at most 6 dB | 4.66 dB | ss_hot | extracted |
-| Gain ripple over the band | at most 3 dB | 0.91 dB | tt | extracted |
+| Gain ripple over the band | at most 3 dB | 0.89 dB | tt | extracted |
 | Rollett K, 0.1 to 10 GHz, every code | at least 1 | 4.68 | ff_cold | extracted |
-| Supply power, calibration idle | at most 6 mW | 2.73 mW | tt | extracted, logic in d_cosim |
+| Supply power, calibration idle | at most 6 mW | 3.03 mW | tt | extracted, logic in d_cosim |
 | Whole circuit calibrates and amplifies, transient gain | at least 11 dB | 17.93 dB at tt, 16.35 dB | ss_hot | extracted, logic in d_cosim |
-| Centre of the calibrated code from 2.44 GHz | at most 2% | 0.70% | tt | extracted, logic in d_cosim |
-| Same, 8 mismatch samples | at most 2% | 0.73% | tt | extracted, logic in d_cosim |
-| Centre at the reset code from 2.44 GHz (printed only) | none | 4.26% | ss_hot | extracted |
+| Centre of the calibrated code from 2.44 GHz | at most 2% | 0.68% | tt | extracted, logic in d_cosim |
+| Same, 8 mismatch samples | at most 2% | 0.70% | tt | extracted, logic in d_cosim |
+| Centre at the reset code from 2.44 GHz (printed only) | none | 4.28% | ss_hot | extracted |
 | Calibration time from enable | at most 1200 ns | 1015.3 ns | every corner | extracted, logic in d_cosim |
-| Tuning range about 2.44 GHz, codes 0 and 15 | at least +6% and -6% | +7.88%, -7.73% | tt | extracted |
+| Tuning range about 2.44 GHz, codes 0 and 15 | at least +6% and -6% | +7.85%, -7.75% | tt | extracted |
+| Model against transistors, gain at 2.44 GHz | at most 1 dB | 0.005 dB | ss_hot | model against extracted |
+| Input IP3 (stretch) | at least -10 dBm | +4.84 dBm | ss_cold | model fitted from extracted blocks |
+| Logic bench around the model, failed checks | 0 | 0 of 158 | | model and RTL, Verilator |
+| Outputs unknown after reset | 0 | 0 | | RTL, Icarus |
+| Setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.648 ns, 0.129 ns | | OpenROAD flow, routed |
+| Routing violations | 0 | 0 | | OpenROAD flow |
 | Input stage short-circuit y21 at 2.44 GHz | 20 to 40 mS (own) | 21.03 mS | ss_hot | extracted with resistance |
 | Bank step between codes 7 and 8, with the coil | 0.5 to 1.8% (own) | 1.33 to 1.36% | every corner | extracted with resistance |
-| Model against transistors, input IP3 | at most 1 dB, at least -10 dBm | not built yet | | |
-| Logic bench, reset test, flow slack and routing | 0 failures, 0 unknown, no negative slack | not built yet | | |
 
-The project's own rows hold at every corner in the same run, except the
-detector's start-up from sleep. The reference source keeps 0.197 V across it
-at ss_cold (at least 0.18 V), M1 keeps 0.219 V of VDS at ss_hot (at least
-0.15 V), and M1's current is within 2.5% of 43 times the reference (at most
-10%), and within -4.5 to +2.4% over 8 mismatch samples. The gate keeps at
-most 10.5% of the source swing (ff_cold, at most 12%). 2.44 GHz stays 3.82%
-inside the tuning range at ss_hot and 3.36% at ff_cold (at least two codes,
-2.4%). In the decision-path benches the detector gives 3.36 mV for tank
-amplitudes of 63 against 60 mV at ss_hot (at least 3 mV), one level applied
-twice reads within 0.18 mV, the held level follows at most 6.2% of VDET's
-movement (at most 10%), the code-0 level is held within 0.34 mV of VDET after
-idle (at most 0.5 mV), the comparator keeps a level 3 mV up and rejects one
-3 mV down at every corner and in 8 mismatch samples, and the detector's bias
-loop overshoots a bias step by under 0.03%. The detector takes 88.5 to
-104.5 ns after waking from sleep to settle within 0.1 mV, against 50 ns, and
-this row stands in `signoff/pending`. The LU.b and wide-line spacing counts of
-the own rule script are 0 on both cells, and both planted faults (CG1 at a
-tenth of its size, the bank inverters' substrate ties left out) were caught.
+The project's own rows hold at every corner in the same run. The reference
+source keeps 0.197 V across it at ss_cold (at least 0.18 V), M1 keeps
+0.219 V of VDS at ss_hot (at least 0.15 V), and M1's current is within 2.5%
+of 43 times the reference (at most 10%), and within -4.5 to +2.4% over 8
+mismatch samples. The gate keeps at most 10.6% of the source swing
+(ff_cold, at most 12%). 2.44 GHz stays 3.79% inside the tuning range at
+ss_hot and 3.38% at ff_cold (at least two codes, 2.4%). In the decision-path
+benches the detector gives 3.26 mV for tank amplitudes of 63 against 60 mV
+at ss_hot (at least 3 mV), one level applied twice reads within 0.18 mV,
+the held level follows at most 6.2% of VDET's movement (at most 10%), the
+code-0 level is held within 0.12 mV of VDET after idle (at most 0.5 mV), the
+comparator keeps a level 3 mV up and rejects one 3 mV down at every corner
+and in 8 mismatch samples, the detector settles within 0.1 mV 38.5 to
+46.3 ns after waking from sleep (at most 50 ns), and its bias loop
+overshoots a bias step by under 0.01%. The model bench gives a tank of at
+least 312 ohm at the calibrated code (at least 250 ohm) and a loaded Q of
+at least 8.59 over the codes (at least 8). The LU.b and wide-line spacing
+counts of the own rule script are 0 on both cells.
+
+The four planted faults, each a patch under `tests/faults/`, were caught:
+CG1 at a tenth of its size (gate residual), the bank inverters' substrate
+ties left out (LU.b), the bank's MSB switch drawn at the LSB's size (tank
+Q on the model bench) and the calibration logic's keep condition inverted
+(logic bench).
 
 In the cells' own configurations the input stage (14,622 um2, 504 fF of
 wiring) and the bank (6,526 um2, 199 fF of wiring) pass the kit's DRC, the
 LVS match and extraction, and `make drc` counts no Magic DRC error on either.
 `doc/crossings.rst` records the runs at the three corner crossings, where
-the input stage and bank hold every row (noise figure at most 4.85 dB) and the
-decision path misses three, which also stand in `signoff/pending`.
+the input stage and bank hold every row (noise figure at most 4.85 dB). The
+decision signal there is 2.03 and 2.35 mV at the two hot crossings with
+fast passives, against a 3 mV budget, and this stands in `signoff/pending`
+after three recorded designs. The comparator still decides right there, and
+the start-up at the worst crossing keeps the right code.
 
-One calibration run took 213 to 227 s of CPU on one thread in that run (the
+One calibration run took 181 to 188 s of CPU on one thread in that run (the
 twelve runs shared 8 cores with the other benches), against a budget of
-240 s. Three earlier clean-clone runs of the same circuit gave 212 to 229 s,
-221 to 254 s and 230 to 265 s, and one run alone at tt took 218 s, so the
-figure moves with the load on the machine and the budget stands in
-`signoff/pending`. The `signoff run` of `signoff/dulna.toml` took 546 s of
-wall time, the two cells' runs 14 and 6 s, and the whole of `.ci/run` 856 s
-on 8 cores.
+240 s. The `signoff run` of `signoff/dulna.toml` took 557 s of wall time,
+the two cells' runs 6 and 15 s, and the whole of `.ci/run` 889 s on 8 cores.
 
 The calibration keeps the code with most gain at 2.44 GHz at every corner:
-code 6 at tt, code 3 at both ss corners and code 11 at ff_cold.
+code 6 at tt, code 3 at both ss corners and code 11 at ff_cold. The model
+calibrates to the same code at each corner.
 
 ## 3. Drawn core
 
@@ -143,20 +156,25 @@ The table below lists the commands. Each runs from the repository root.
 | `make lvs` | signoff's extraction and netgen match of each cell |
 | `make pex` | ac, s11 and noise on the extracted core at one condition, as `make sim` |
 | `make crossings` | the shortest benches at the three crossings and one start-up at ff, 1.08 V, 105 C (outside CI, recorded in `doc/crossings.rst`) |
+| `make model CORNER=ss VDD=1.08 TEMP=105` | fits the real-number model from that condition's block runs, runs it, and prints its gain error against the whole transistor LNA, its IIP3 and the fitted parameters; at tt with the default supply and temperature it also rewrites `model/dulna_params.svh` |
+| `make sweep` | gain at every code from 2.2 to 2.7 GHz and a two-tone test on the model fitted at tt, into `model/results` (kept whether they pass or fail) |
+| `make flow` | the stock OpenROAD flow of `dulna_cal` under `build/flow`, then its setup and hold slack at the slow and fast Liberty corners with a 5% derate, and its routing violations |
+| `make plots` | the datasheet curves (outside CI) into `doc/plots` with gnuplot |
 | `make cosim` | builds the logic for d_cosim with Verilator (`ngspice vlnggen`) |
-| `make test` | RTL testbench in Icarus and Verilator, known-answer tests of the bench measures, the rule script and the finger merge |
+| `make test` | RTL testbench in Icarus and Verilator, known-answer tests of the bench measures, the rule script, the finger merge, the flow's report parsing, the logic bench's result parsing, the model's fit and measures, and the datasheet tables |
 | `make signoff` | `signoff run signoff/dulna.toml`, every row at every corner |
-| `make model`, `make sweep` | not built yet, they stop with a message |
 
 A corner, supply or temperature outside the specification, or a value that
-is no number, stops `make sim`, `make cal` and `make pex` with the allowed
+is no number, stops `make sim`, `make cal`, `make pex` and `make model` with the allowed
 values before any simulation starts.
 
 ## 5. Tools
 
 The project needs ngspice 45 with the kit's OSDI models, Verilator, Icarus
 Verilog, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`),
-tclsh and the IHP SG13G2 kit under `PDK_ROOT`. Sign-off uses the `signoff`
+Yosys, OpenROAD with OpenSTA and the stock OpenROAD flow scripts under
+`FLOW_HOME`, tclsh and the IHP SG13G2 kit under `PDK_ROOT`. `make plots`
+also needs gnuplot (Debian's gnuplot-nox). Sign-off uses the `signoff`
 command installed on the machine. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Rows that are not met yet stand in
 `signoff/pending` with their reasons, and a run that fails only on those ends
@@ -169,7 +187,9 @@ each step.
 
 ## 6. Documents
 
-`doc/design_review.rst` keeps the faults found in the architecture and in the
+`doc/datasheet.rst` is the datasheet: pins, operating conditions,
+electrical characteristics of each view, calibration timing, power, area, the
+model and the main curves. `doc/design_review.rst` keeps the faults found in the architecture and in the
 first circuit, with the test that covers each. `doc/design_notes.rst` keeps
 each design failure met, with its cause and fix. `doc/crossings.rst` records
 the runs at the corner crossings. The reference for the circuit is "Design of
