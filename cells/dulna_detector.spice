@@ -92,6 +92,7 @@ XRT3  src3       vss       vss rppd w=8u l=5u
 * Asleep, the follower's tail current is steered to vdd. A tail switched
 * off fell into triode and kicked vbn through its gate, and vbn then took
 * about 100 ns to recover against CG1, so VDET crept after each wake-up.
+* 8 um, as the sleep switch XNT3S, for the same drop at 200 uA.
 XNT3D vdd        asleep    tail3  vss sg13_lv_nmos w=8u  l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * Idle: vdet is held at vss
 XNRS  vdet       asleep    vss    vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -8,8 +8,9 @@ dulna 2.44 GHz low-noise amplifier
 dulna is a 2.44 GHz cascoded common-gate low-noise amplifier for the 2.4 GHz
 receiver of a wireless microcontroller, delivered as hard IP on IHP SG13G2
 with sg13_lv devices, rppd resistors and cap_cmim capacitors. It runs from
-1.2 V (1.08 to 1.32 V) over -40 to 105 C and gives 16 to 19 dB of voltage
-gain from its input pin into a mixer's input pair.
+1.2 V (1.08 to 1.32 V) over -40 to 105 C and gives 16.4 to 19.1 dB of voltage
+gain from its input pin into a mixer's input pair over the four sign-off
+corners (extracted view, section 4).
 
 The input device's source takes the RF signal and returns to ground through
 a 10 nH lumped choke, which resonates the input capacitance at 2.44 GHz, so

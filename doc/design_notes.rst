@@ -366,3 +366,34 @@ same calibrated code, so it was not kept: the PSP device evaluations, not
 the matrix, set the time. The clean-clone CI run of 30183a0, with the
 detector of note 27, took 181 to 188 s for all twelve runs. No run separated
 the share of the detector change from that of the machine's load.
+
+33. Model fit that missed the transistors
+=========================================
+
+The first fits of the real-number model missed in three ways (model bench,
+tt and ss_hot). A two-tone run of the input stage through 50 ohm put the
+sum and difference tones of the stage's square back on the pin, and the
+cube fitted from it came out five times too large with the wrong sign, so
+the model's IIP3 read 3 dB low. The pin is now driven by an ideal source at
+the choke's DC drop, and the model applies the fitted square and cube at the
+pin and rebuilds those tones through its own source network. A plain
+parallel RLC per code put every gain peak 0.37% low, which moved the
+model's calibration a code at ss_hot and ff_cold. The coil's loss is now a
+series resistance fitted from the conductance and its slope at each code's
+resonance. Sampling the source at 25 ps without a reconstruction filter read
+the pin up to 1.8% high and the gain 0.1 dB low. The samples are now joined
+by ramps and pass a two-pole 10 GHz filter scaled to unit gain at 2.44 GHz.
+The model now meets the transistors within 0.006 dB at every corner.
+
+34. Failures hidden by the test runner
+======================================
+
+The loop that runs the flow, logic, model and datasheet case scripts in
+``tests/run.tcl`` first kept each script's exit status in the runner's own
+failure counter, which reset it, so ``make test`` printed no failure while
+the three cal measure tests failed. The loop has its own variable now. Those
+tests failed because the cal bench's circuit had moved into
+``benches/cal_circuit.inc``, which the known-answer tests did not read, so
+they found no include of the top to swap for their stand-in. They now read
+that file in place.
+

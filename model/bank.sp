@@ -9,6 +9,8 @@ dulna model: tuning bank with the tank coil at every code
 * ----------------------------------------------------------------------------
 * Bank, coil and the other tank loads as one capacitor
 * ----------------------------------------------------------------------------
+* The code pins take static levels: the bank's own inverters drive the
+* switches, and the pins carry no signal in this run.
 * Cloads holds the capacitance that the input stage, detector, output MIM and
 * wiring add to the tank, so each code resonates where it does in the LNA.
 Vdd    vdd   0     {vdd}

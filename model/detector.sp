@@ -10,7 +10,9 @@ dulna model: detector transfer and settling
 * Bias from the input stage, tank driven by a stepped tone
 * ----------------------------------------------------------------------------
 * The envelope steps through the levels of Venv, each held long enough to
-* settle. Track is low, as it is while the comparator decides.
+* settle. The tank node is driven directly, because the fit wants VDET
+* against the tank amplitude itself. The model's own tank carries the
+* detector's input load (loads.sp). Track is low, as it is while the comparator decides.
 Vdd    vdd   0     {vdd}
 Vtin   tin   0     {vdd}
 XREF   iref  vdd 0                    dulna_iref_source

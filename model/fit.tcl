@@ -19,19 +19,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # ----------------------------------------------------------------------------
 # Options and environment
 # ----------------------------------------------------------------------------
@@ -76,6 +63,12 @@ if {![file readable $spiceinit]} {
 }
 file copy -force $spiceinit [file join $run_dir .spiceinit]
 
+# Kit buffers for the code pins of the whole-LNA run, as in the ac bench
+set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+if {![file readable $stdcells]} {
+    fail "no standard-cell netlist of the kit at $stdcells"
+}
+
 set pi        [expr {acos(-1)}]
 set carrier   2.44e9
 set omega     [expr {2.0*$pi*$carrier}]
@@ -94,7 +87,7 @@ set pin_tone       15e-3
 # Design facts read from the top level and the ac bench
 # ----------------------------------------------------------------------------
 
-set top_text [read_text [file join $root cells dulna_analog.spice]]
+set top_text [::model::read_text [file join $root cells dulna_analog.spice]]
 set wire [dict create]
 foreach {line net value} [regexp -all -inline -line {^Cw_(\w+)\s+\S+\s+vss\s+(\S+)\s*$} $top_text] {
     dict set wire $net [::model::spice_value $value]
@@ -108,7 +101,7 @@ if {![regexp -line {^XCO\s+tank\s+out\s+(cap_cmim\s.*?)\s*$} $top_text -> output
     fail "cells/dulna_analog.spice has no output MIM XCO from tank to out"
 }
 if {![regexp -line {^XCC\s+p1\s+rfin\s+(cap_cmim\s.*?)\s*$} \
-          [read_text [file join $root benches ac.sp]] -> couple_mim]} {
+          [::model::read_text [file join $root benches ac.sp]] -> couple_mim]} {
     fail "benches/ac.sp has no coupling MIM XCC from p1 to rfin"
 }
 
@@ -120,12 +113,14 @@ set error_pattern {(?i)^\s*(error|fatal)|simulation\(s\) aborted|timestep too sm
 
 proc run_deck {name substitutions} {
     global here root run_dir env error_pattern
-    set map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root]
-    set text [string map [concat $map $substitutions] [read_text [file join $here $name.sp]]]
+    global stdcells
+    set map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root \
+                 @STDCELLS@ $stdcells]
+    set text [string map [concat $map $substitutions] [::model::read_text [file join $here $name.sp]]]
     if {[regexp {@[A-Z_]+@} $text missing]} {
         fail "deck $name.sp has no value for $missing"
     }
-    write_text [file join $run_dir $name.sp] $text
+    ::model::write_text [file join $run_dir $name.sp] $text
 
     set log [file join $run_dir $name.log]
     set started [clock milliseconds]
@@ -133,7 +128,7 @@ proc run_deck {name substitutions} {
     cd $run_dir
     set status [catch {exec ngspice -b $name.sp >& $log}]
     cd $here_dir
-    set text [read_text $log]
+    set text [::model::read_text $log]
     set problems {}
     if {$status} {
         lappend problems "ngspice exited with an error"
@@ -426,7 +421,7 @@ lappend lines {*}[svh_function bank_g_s $bank_g]
 lappend lines {*}[svh_function det_amplitude_v $det_levels]
 lappend lines {*}[svh_function det_level_v $det_out]
 set params [file join $run_dir dulna_params.svh]
-write_text $params [join $lines \n]
+::model::write_text $params [join $lines \n]
 
 # ----------------------------------------------------------------------------
 # Model runs
@@ -462,7 +457,7 @@ if {[catch {exec {*}$command {*}$plusargs >& $run_log}]} {
     fail "the model run failed (see $run_log)"
 }
 cd $root
-set model_text [read_text $run_log]
+set model_text [::model::read_text $run_log]
 if {![regexp -line {^model_run = done$} $model_text]} {
     fail "the model run did not finish (see $run_log)"
 }

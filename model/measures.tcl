@@ -10,6 +10,23 @@ namespace eval ::model {
 }
 
 # ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+proc ::model::read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc ::model::write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# ----------------------------------------------------------------------------
 # Numbers
 # ----------------------------------------------------------------------------
 
