@@ -7,7 +7,8 @@
 
 .subckt dulna_cal_io clk_in enable rst_n override_en
 + override_code3 override_code2 override_code1 override_code0 above_in
-+ code3 code2 code1 code0 det_reset track strobe done vdd vss
++ gain_low_req pd
++ code3 code2 code1 code0 det_reset track strobe done gain_low vdd vss
 
 * ----------------------------------------------------------------------------
 * Clock and comparator return
@@ -22,9 +23,10 @@ xabove_buffer above_buf above_in vdd vss sg13g2_buf_1
 
 asense [%vd(clk_buf vss) %vd(rst_n vss) %vd(enable vss) %vd(override_en vss)
 +       %vd(override_code3 vss) %vd(override_code2 vss) %vd(override_code1 vss)
-+       %vd(override_code0 vss) %vd(above_buf vss)]
++       %vd(override_code0 vss) %vd(above_buf vss) %vd(gain_low_req vss) %vd(pd vss)]
 +      [d_clk d_rst_n d_enable d_override_en
-+       d_override3 d_override2 d_override1 d_override0 d_above] dulna_cal_sense
++       d_override3 d_override2 d_override1 d_override0 d_above d_gain_low_req d_pd]
++      dulna_cal_sense
 .model dulna_cal_sense adc_bridge in_low={vdd/2} in_high={vdd/2}
 +      rise_delay=10p fall_delay=10p
 
@@ -36,8 +38,8 @@ asense [%vd(clk_buf vss) %vd(rst_n vss) %vd(enable vss) %vd(override_en vss)
 * The library sends code2..0 and det_reset inverted, so that the operating
 * point, where d_cosim holds its outputs low, sees code 7 and det_reset high.
 alogic [d_clk d_rst_n d_enable d_override_en
-+       d_override3 d_override2 d_override1 d_override0 d_above]
-+      [d_code3 ~d_code2 ~d_code1 ~d_code0 ~d_det_reset d_track d_strobe d_done]
++       d_override3 d_override2 d_override1 d_override0 d_above d_gain_low_req d_pd]
++      [d_code3 ~d_code2 ~d_code1 ~d_code0 ~d_det_reset d_track d_strobe d_done d_gain_low]
 +      dulna_cal_logic
 .model dulna_cal_logic d_cosim simulation="$ROOT/build/cosim/dulna_cal_cosim.so"
 +      delay=100p
@@ -46,8 +48,8 @@ alogic [d_clk d_rst_n d_enable d_override_en
 * Logic to analog
 * ----------------------------------------------------------------------------
 
-adrive [d_det_reset d_track d_strobe d_done]
-+      [det_reset_d track_d strobe_d done_d]
+adrive [d_det_reset d_track d_strobe d_done d_gain_low]
++      [det_reset_d track_d strobe_d done_d gain_low_d]
 +      dulna_cal_drive
 .model dulna_cal_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 +      input_load=1f t_rise=100p t_fall=100p
@@ -92,5 +94,6 @@ xdriver_det_reset det_reset det_reset_late vdd vss sg13g2_buf_1
 xdriver_track     track     track_d        vdd vss sg13g2_buf_2
 xdriver_strobe    strobe    strobe_d       vdd vss sg13g2_buf_4
 xdriver_done      done      done_d         vdd vss sg13g2_buf_1
+xdriver_gain_low  gain_low  gain_low_d     vdd vss sg13g2_buf_1
 
 .ends dulna_cal_io

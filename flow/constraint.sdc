@@ -61,7 +61,8 @@ set_input_delay -clock clk -min 0.0 [get_ports above]
 # Every phase output (det_reset, track, strobe) may change at either clock
 # edge, and each analog phase lasts one half period. Output delays of 8 ns
 # against both edges hold every output within 2 ns of the edge that
-# launched it, so each phase keeps at least 8 ns.
+# launched it, so each phase keeps at least 8 ns. done and gain_low change
+# at the rising edge only and take the same bounds.
 
 set output_delay 8.0
 
@@ -73,12 +74,12 @@ set_output_delay -clock clk -clock_fall -min 0.0 -add_delay $outputs
 # ----------------------------------------------------------------------------
 # Asynchronous inputs
 # ----------------------------------------------------------------------------
-# enable and override_en reach the sequence only through two-flop
-# synchronisers, and override_code only through the override mux. Their
-# input delays just give these paths a clock: the hold checks are cut and
-# the setup checks are replaced by bounds on the delay.
+# enable, override_en, gain_low_req and pd reach the sequence only through
+# two-flop synchronisers, and override_code only through the override mux.
+# Their input delays just give these paths a clock: the hold checks are cut
+# and the setup checks are replaced by bounds on the delay.
 
-set static_inputs [get_ports {enable override_en override_code[*]}]
+set static_inputs [get_ports {enable override_en gain_low_req pd override_code[*]}]
 
 set_input_delay -clock clk 0.0 $static_inputs
 
@@ -86,7 +87,7 @@ set_input_delay -clock clk 0.0 $static_inputs
 set_false_path -hold -from $static_inputs
 
 # Synchroniser inputs, bounded to half a period
-set_max_delay -ignore_clock_latency 10.0 -from [get_ports {enable override_en}]
+set_max_delay -ignore_clock_latency 10.0 -from [get_ports {enable override_en gain_low_req pd}]
 
 # The override selects code without the clock, a static setting that also
 # holds at a DC operating point, so only 5 ns through the block are kept.

@@ -22,6 +22,7 @@ foreach {name kind log expected} {
     logic_reset_garbled  reset logic_reset_garbled.log  fail
     logic_reset_missing  reset logic_reset_missing.log  fail
     logic_reset_sum      reset logic_reset_sum.log      fail
+    logic_reset_eight    reset logic_reset_eight.log    fail
 } {
     set status [catch {exec tclsh $script -parse $kind [file join $cases $log] 2>@1} output]
     set output [string trim [lindex [split $output \n] 0]]

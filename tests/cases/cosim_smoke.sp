@@ -11,7 +11,7 @@ dulna calibration logic through d_cosim, smoke test
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/cal_digital.inc
 
-.param vdd=1.2
+.param vdd=1.2 force_code=-1
 .csparam vdd={vdd}
 
 * ----------------------------------------------------------------------------
@@ -32,16 +32,19 @@ voverride_code3 override_code3 0 0
 voverride_code2 override_code2 0 0
 voverride_code1 override_code1 0 0
 voverride_code0 override_code0 0 0
+vgain_low_req   gain_low_req   0 0
+vpd             pd             0 0
 
 * Comparator stand-in. With detector levels that rise at codes 5 and 9
 * above every code before them, the comparator is high only at the
-* decisions of codes 5 and 9 (falling edges at 135 ns + k x 60 ns). The
-* pulse at 280 ns falls between two decisions and must be ignored. Code 0
-* is kept with the comparator low.
+* decisions of codes 5 and 9. The settle phase takes seven cycles from
+* 85 ns, so the decisions fall at 275 ns + k x 60 ns. The pulse at 420 ns
+* falls between two decisions and must be ignored. Code 0 is kept with the
+* comparator low.
 vabove above_in 0 pwl(
-+   0    0  280n 0  280.1n {vdd}  300n {vdd}  300.1n 0
-+ 427n   0  427.1n {vdd}  443n {vdd}  443.1n 0
-+ 667n   0  667.1n {vdd}  683n {vdd}  683.1n 0)
++   0    0  420n 0  420.1n {vdd}  440n {vdd}  440.1n 0
++ 567n   0  567.1n {vdd}  583n {vdd}  583.1n 0
++ 807n   0  807.1n {vdd}  823n {vdd}  823.1n 0)
 
 * ----------------------------------------------------------------------------
 * Logic and its loads
@@ -49,7 +52,8 @@ vabove above_in 0 pwl(
 
 xlogic clk_in enable rst_n override_en
 + override_code3 override_code2 override_code1 override_code0 above_in
-+ code3 code2 code1 code0 det_reset track strobe done vdd 0 dulna_cal_io
++ gain_low_req pd
++ code3 code2 code1 code0 det_reset track strobe done gain_low vdd 0 dulna_cal_io
 
 cload_code3     code3     0 20f
 cload_code2     code2     0 20f
@@ -59,6 +63,7 @@ cload_det_reset det_reset 0 10f
 cload_track     track     0 20f
 cload_strobe    strobe    0 50f
 cload_done      done      0 5f
+cload_gain_low  gain_low  0 5f
 
 * ----------------------------------------------------------------------------
 * Run and measures
@@ -67,7 +72,7 @@ cload_done      done      0 5f
 .control
 set num_threads=1
 save enable done track strobe det_reset code3 code2 code1 code0
-tran 100p 1.1u 0 1n
+tran 100p 1.25u 0 1n
 
 let half = vdd / 2
 let low  = 0.1 * vdd

@@ -6,16 +6,22 @@
 
 module dulna_reset_tb;
 
-    localparam int SCENARIOS     = 5;
+    localparam int SCENARIOS     = 6;
+    localparam int OUTPUTS       = 9;
     localparam int RESET_EDGES   = 9;
-    localparam int RELEASE_EDGES = 20;
     localparam int CYCLE_LIMIT   = 40;
+
+    // As in dulna_cal. The edges after release reach the third code of a
+    // scan that starts with the release.
+    localparam int SETTLE_CYCLES = 7;
+    localparam int RELEASE_EDGES = 20 + 2 * SETTLE_CYCLES;
 
     localparam int UNKNOWN_INPUTS = 0;
     localparam int CLOCK_UNKNOWN  = 1;
     localparam int ENABLE_HIGH    = 2;
     localparam int OVERRIDE_HIGH  = 3;
     localparam int KNOWN_INPUTS   = 4;
+    localparam int REQUEST_PD     = 5;
 
     function automatic string scenario_name(input int index);
         case (index)
@@ -23,6 +29,7 @@ module dulna_reset_tb;
             CLOCK_UNKNOWN:  return "clock unknown until after release";
             ENABLE_HIGH:    return "enable high through reset";
             OVERRIDE_HIGH:  return "override high through reset";
+            REQUEST_PD:     return "gain request and pd high through reset";
             default:        return "inputs known, clock running";
         endcase
     endfunction
@@ -38,11 +45,14 @@ module dulna_reset_tb;
     logic       override_en   [SCENARIOS];
     logic [3:0] override_code [SCENARIOS];
     logic       above         [SCENARIOS];
+    logic       gain_low_req  [SCENARIOS];
+    logic       pd            [SCENARIOS];
     wire  [3:0] code          [SCENARIOS];
     wire        det_reset     [SCENARIOS];
     wire        track         [SCENARIOS];
     wire        strobe        [SCENARIOS];
     wire        done          [SCENARIOS];
+    wire        gain_low      [SCENARIOS];
 
     // rst_n is driven from an initial block, not a declaration, so that its
     // fall from x at time zero is an edge that the registers see.
@@ -62,24 +72,37 @@ module dulna_reset_tb;
 
     // override_en is driven in every scenario. It selects the code without
     // the clock, so an unknown level there reaches the bank whatever the
-    // reset does.
+    // reset does. enable, gain_low_req and pd are unknown in reset where
+    // enable is, and driven low with it after the release.
     initial begin
         for (int index = 0; index < SCENARIOS; index++) begin
             enable[index]        = 1'bx;
             override_en[index]   = 1'b0;
             override_code[index] = 4'bxxxx;
             above[index]         = 1'bx;
+            gain_low_req[index]  = 1'bx;
+            pd[index]            = 1'bx;
         end
 
         enable[ENABLE_HIGH]          = 1'b1;
+        gain_low_req[ENABLE_HIGH]    = 1'b0;
+        pd[ENABLE_HIGH]              = 1'b0;
         override_en[OVERRIDE_HIGH]   = 1'b1;
         override_code[OVERRIDE_HIGH] = 4'd9;
         enable[KNOWN_INPUTS]         = 1'b0;
         override_code[KNOWN_INPUTS]  = 4'd0;
         above[KNOWN_INPUTS]          = 1'b0;
+        gain_low_req[KNOWN_INPUTS]   = 1'b0;
+        pd[KNOWN_INPUTS]             = 1'b0;
         enable[CLOCK_UNKNOWN]        = 1'b0;
         override_code[CLOCK_UNKNOWN] = 4'd0;
         above[CLOCK_UNKNOWN]         = 1'b0;
+        gain_low_req[CLOCK_UNKNOWN]  = 1'b0;
+        pd[CLOCK_UNKNOWN]            = 1'b0;
+        enable[REQUEST_PD]           = 1'b1;
+        override_code[REQUEST_PD]    = 4'd0;
+        gain_low_req[REQUEST_PD]     = 1'b1;
+        pd[REQUEST_PD]               = 1'b1;
     end
 
     // The comparator latch is unknown until its first strobe
@@ -106,11 +129,14 @@ module dulna_reset_tb;
             .override_en   (override_en[g]),
             .override_code (override_code[g]),
             .above         (above[g]),
+            .gain_low_req  (gain_low_req[g]),
+            .pd            (pd[g]),
             .code          (code[g]),
             .det_reset     (det_reset[g]),
             .track         (track[g]),
             .strobe        (strobe[g]),
-            .done          (done[g])
+            .done          (done[g]),
+            .gain_low      (gain_low[g])
         );
     end
 
@@ -118,32 +144,33 @@ module dulna_reset_tb;
     // Sampling
     // ------------------------------------------------------------------------
 
-    logic [7:0] unknown [SCENARIOS];
-    int         samples = 0;
+    logic [OUTPUTS-1:0] unknown [SCENARIOS];
+    int                 samples = 0;
 
-    function automatic logic [7:0] outputs_of(input int index);
-        return {code[index], det_reset[index], track[index], strobe[index], done[index]};
+    function automatic logic [OUTPUTS-1:0] outputs_of(input int index);
+        return {code[index], det_reset[index], track[index], strobe[index], done[index], gain_low[index]};
     endfunction
 
     function automatic string bit_name(input int position);
         case (position)
-            7:       return "code[3]";
-            6:       return "code[2]";
-            5:       return "code[1]";
-            4:       return "code[0]";
-            3:       return "det_reset";
-            2:       return "track";
-            1:       return "strobe";
-            default: return "done";
+            8:       return "code[3]";
+            7:       return "code[2]";
+            6:       return "code[1]";
+            5:       return "code[0]";
+            4:       return "det_reset";
+            3:       return "track";
+            2:       return "strobe";
+            1:       return "done";
+            default: return "gain_low";
         endcase
     endfunction
 
     task automatic sample();
-        logic [7:0] value;
+        logic [OUTPUTS-1:0] value;
         samples++;
         for (int index = 0; index < SCENARIOS; index++) begin
             value = outputs_of(index);
-            for (int position = 0; position < 8; position++)
+            for (int position = 0; position < OUTPUTS; position++)
                 if ($isunknown(value[position]))
                     unknown[index][position] = 1'b1;
         end
@@ -163,15 +190,19 @@ module dulna_reset_tb;
         string names;
 
         for (int index = 0; index < SCENARIOS; index++)
-            unknown[index] = 8'h00;
+            unknown[index] = '0;
         #1 sample();
         sample_edges(RESET_EDGES);
 
         // Release between edges, away from both
         #6 rst_n = 1'b1;
         #1 sample();
-        enable[UNKNOWN_INPUTS] = 1'b0;
-        enable[OVERRIDE_HIGH]  = 1'b0;
+        enable[UNKNOWN_INPUTS]       = 1'b0;
+        gain_low_req[UNKNOWN_INPUTS] = 1'b0;
+        pd[UNKNOWN_INPUTS]           = 1'b0;
+        enable[OVERRIDE_HIGH]        = 1'b0;
+        gain_low_req[OVERRIDE_HIGH]  = 1'b0;
+        pd[OVERRIDE_HIGH]            = 1'b0;
         sample_edges(RELEASE_EDGES / 2);
         override_en[OVERRIDE_HIGH] = 1'b0;
         #1 sample();
@@ -181,7 +212,7 @@ module dulna_reset_tb;
         for (int index = 0; index < SCENARIOS; index++) begin
             count = 0;
             names = "";
-            for (int position = 7; position >= 0; position--)
+            for (int position = OUTPUTS - 1; position >= 0; position--)
                 if (unknown[index][position]) begin
                     count++;
                     names = {names, " ", bit_name(position)};
@@ -189,8 +220,8 @@ module dulna_reset_tb;
             total += count;
             if (count > 0)
                 names = {":", names};
-            $display("%s: %0d of 8 outputs unknown%s, code %0d at the end", scenario_name(index),
-                     count, names, code[index]);
+            $display("%s: %0d of %0d outputs unknown%s, code %0d, gain_low %b at the end",
+                     scenario_name(index), count, OUTPUTS, names, code[index], gain_low[index]);
         end
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", total);

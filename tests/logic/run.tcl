@@ -51,12 +51,21 @@ proc bench_failures {text} {
     return $failures
 }
 
+# dulna_cal has 9 output bits: code[3:0], det_reset, track, strobe, done
+# and gain_low. A scenario line that counts another number is from an
+# older test and fails.
+set reset_outputs 9
+
 proc reset_unknowns {text} {
+    global reset_outputs
     set unknown [only_line $text unknown_outputs]
     set samples [only_line $text samples]
     set counted 0
     set scenarios 0
-    foreach {line count} [regexp -all -inline -line {^[^:]+: (\d+) of 8 outputs unknown.*$} $text] {
+    foreach {line count outputs} [regexp -all -inline -line {^[^:]+: (\d+) of (\d+) outputs unknown.*$} $text] {
+        if {$outputs != $reset_outputs} {
+            error "scenario line counts $outputs outputs, not $reset_outputs: '$line'"
+        }
         incr scenarios
         incr counted $count
     }
