@@ -1,12 +1,13 @@
 * ============================================================================
 * dulna_analog.spice         LNA top with tank, bank and calibration front end
 * ============================================================================
-.subckt dulna_analog rfin out iref code3 code2 code1 code0 det_reset track strobe above vdd vss
+.subckt dulna_analog rfin out iref code3 code2 code1 code0 det_reset track strobe above
++ gain_low pd vdd vss
 
 * ----------------------------------------------------------------------------
 * Input stage and tank
 * ----------------------------------------------------------------------------
-XIN   rfin tank iref vbn vss                    dulna_input
+XIN   rfin tank iref vbn gain_low pd vdd vss    dulna_input
 XL1   rfin vss                                  dulna_choke
 XL2   vdd  tank                                 dulna_coil
 XBANK tank code3 code2 code1 code0 vdd vss      dulna_bank
@@ -20,9 +21,9 @@ XCO   tank out  cap_cmim w=26u l=26u
 * ----------------------------------------------------------------------------
 * Calibration front end
 * ----------------------------------------------------------------------------
-XDET  tank det_reset vdet vbn vdd vss           dulna_detector
+XDET  tank det_reset vdet vbn asleep vdd vss    dulna_detector
 XTH   vdet track vbest vdd vss                  dulna_th
-XCMP  vdet vbest strobe above vdd vss           dulna_comparator
+XCMP  vdet vbest strobe above asleep pd vdd vss dulna_comparator
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

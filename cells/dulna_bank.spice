@@ -7,9 +7,9 @@
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
 * Trimmed on the extracted bank and input stage, so that the range sits
-* about 2.44 GHz on typical capacitors (+7.9/-7.7% at tt) and stays two
+* about 2.44 GHz on typical capacitors (+7.5/-7.9% at tt) and stays two
 * codes inside at the capacitor corners
-XCF   tank vss  cap_cmim w=29.6u l=29.6u
+XCF   tank vss  cap_cmim w=28.8u l=28.8u
 
 * ----------------------------------------------------------------------------
 * Binary branches

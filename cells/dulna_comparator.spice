@@ -1,22 +1,33 @@
 * ============================================================================
 * dulna_comparator.spice     preamp, StrongARM latch and output latch
 * ============================================================================
-.subckt dulna_comparator vdet vbest strobe above vdd vss
+.subckt dulna_comparator vdet vbest strobe above sleep pd vdd vss
 
 * ----------------------------------------------------------------------------
 * Preamp bias
 * ----------------------------------------------------------------------------
-* Always on: a tail switched with the detector would move the hold node
-* through the gate capacitance of the first pair.
+* The reference runs whenever the LNA is powered, so that pbias is ready when
+* the tails wake. In power-down a series switch opens it and pbias is pulled
+* to vdd, since the rppd alone would still draw 3.5 uA.
 * 320 kohm: 2 uA reference at tt
 XPBR  pbias     pbias     vdd       vdd sg13_lv_pmos w=4u   l=2u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRBR  pbias     vss       vss rppd w=0.5u l=624u
+XRBR  pbias     ref_low   vss rppd w=0.5u l=624u
+XNRL  ref_low   pd_b      vss       vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPPU  pbias     pd_b      vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPDP  pd_b      pd        vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPDN  pd_b      pd        vss       vss sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Tail switches: the preamp sleeps with the detector. They sit between vdd
+* and the tails' sources, and the hold node takes the kick of waking while
+* track is high through the code-0 slot. 8 um: 10 mV at 16 uA.
+XPSA  amp1_top  sleep     vdd       vdd sg13_lv_pmos w=8u   l=0.13u ng=2  as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XPSB  amp2_top  sleep     vdd       vdd sg13_lv_pmos w=8u   l=0.13u ng=2  as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * ----------------------------------------------------------------------------
 * Preamp, first stage
 * ----------------------------------------------------------------------------
 * Tails mirror the reference eight times: 16 uA each stage
-XPA0  amp1_src  pbias     vdd       vdd sg13_lv_pmos w=32u  l=2u    ng=8  as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XPA0  amp1_src  pbias     amp1_top  vdd sg13_lv_pmos w=32u  l=2u    ng=8  as=7.28p ad=6.08p ps=43.64u pd=35.04u
 * 256 um2 each: 0.19 mV sigma of the pair. The gate charge that goes to a
 * source following vdet is what moves the held vbest, so the pair is wide
 * and short, in weak inversion, where little of it goes there, and each
@@ -42,7 +53,7 @@ XRA2  amp1_p    vss       vss rppd w=1.5u l=173.5u
 * ----------------------------------------------------------------------------
 * Divides the latch offset by the gain of both stages and takes the latch kick.
 * 48 um2 pair: its 0.45 mV sigma is divided by the first-stage gain.
-XPB0  amp2_src  pbias     vdd       vdd sg13_lv_pmos w=32u  l=2u    ng=8  as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XPB0  amp2_src  pbias     amp2_top  vdd sg13_lv_pmos w=32u  l=2u    ng=8  as=7.28p ad=6.08p ps=43.64u pd=35.04u
 XPB1  amp2_n    amp1_n    amp2_src  vdd sg13_lv_pmos w=48u  l=1u    ng=6  as=11.52p ad=9.12p ps=66.88u pd=50.28u
 XPB2  amp2_p    amp1_p    amp2_src  vdd sg13_lv_pmos w=48u  l=1u    ng=6  as=11.52p ad=9.12p ps=66.88u pd=50.28u
 * 31 kohm: 0.25 V at the latch inputs

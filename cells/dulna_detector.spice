@@ -1,16 +1,18 @@
 * ============================================================================
 * dulna_detector.spice       tank envelope detector with sleep reset
 * ============================================================================
-.subckt dulna_detector tank det_reset vdet vbn vdd vss
+.subckt dulna_detector tank det_reset vdet vbn asleep vdd vss
 
 * ----------------------------------------------------------------------------
 * Sleep timer
 * ----------------------------------------------------------------------------
 * A det_reset pulse of one half cycle leaves the detector running, so each
 * code is measured without a restart. Only det_reset held high for about
-* 35 ns (idle) charges the timer past the inverter threshold, switches the
-* gain stage off and parks vdet at vss. Release is immediate. The rectifier
-* and the follower's tail stay biased, so that waking does not kick vbn.
+* 35 ns (idle) charges the timer past the inverter threshold, switches every
+* tail off and parks vdet at vss. Release is immediate. asleep also puts the
+* comparator's preamp to sleep. The calibration logic releases det_reset a
+* settle phase ahead of code 0, which covers the wake-up and the small kick
+* that the tails give vbn as they turn on.
 * Minimum inverters and switches throughout
 XPRI  reset_b  det_reset vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNRI  reset_b  det_reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -51,11 +53,12 @@ XCSB  common     bias      cap_cmim w=25.82u l=25.82u
 * 150 fF and 50 fF: enough RF filtering, settling within 30 ns
 XCBI  bias       vss       cap_cmim w=10u    l=10u
 XCRO  rect_out   vss       cap_cmim w=5.77u  l=5.77u
-* Copy of the input stage's M3 with its choke-drop replica: 50 uA. The
-* rectifier stays biased in sleep. Woken from a floating common node it
-* overshot by 150 mV at ss_cold and took 50 ns to settle.
+* Copy of the input stage's M3 with its choke-drop replica: 50 uA
 XNT1  common     vbn       src1   vss sg13_lv_nmos w=4u   l=0.3u  ng=1 as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
-XRT1  src1       vss       vss rppd w=2u l=5u
+XRT1  src1       sw1       vss rppd w=2u l=5u
+* Sleep switch under the replica, so that the tail turns off with its gate
+* still on vbn. 16 um: 40 ohm, 2% of the tail current.
+XNT1W sw1        awake     vss    vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.4p ad=3.2p ps=33.2u pd=24.8u
 
 * ----------------------------------------------------------------------------
 * Envelope gain stage
@@ -89,11 +92,6 @@ XNT3S vdet       awake     tail3  vss sg13_lv_nmos w=8u  l=0.13u ng=2 as=2.72p a
 * 10 ns track phase against 6 pF of hold and filter capacitance
 XNT3  tail3      vbn       src3   vss sg13_lv_nmos w=16u l=0.3u  ng=4 as=4.4p  ad=3.2p  ps=33.2u  pd=24.8u
 XRT3  src3       vss       vss rppd w=8u l=5u
-* Asleep, the follower's tail current is steered to vdd. A tail switched
-* off fell into triode and kicked vbn through its gate, and vbn then took
-* about 100 ns to recover against CG1, so VDET crept after each wake-up.
-* 8 um, as the sleep switch XNT3S, for the same drop at 200 uA.
-XNT3D vdd        asleep    tail3  vss sg13_lv_nmos w=8u  l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * Idle: vdet is held at vss
 XNRS  vdet       asleep    vss    vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

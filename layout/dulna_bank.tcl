@@ -12,7 +12,7 @@
 # ----------------------------------------------------------------------------
 # The fixed MIM is trimmed after extraction. Its east edge stays at x = 0 and
 # it grows to the west, so up to 34 um nothing else moves.
-set fixed_side 29.6
+set fixed_side 28.8
 
 # bit, drawn MIM width and length, switch fingers of 4 um
 # XC3 and XC1 lie on their side (24 x 12, 12 x 6): LVS compares MIM area and

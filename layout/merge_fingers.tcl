@@ -5,9 +5,9 @@
 #
 # Magic extracts every finger as its own transistor, which made one
 # calibration run about twice as slow. With capacitance-only extraction the
-# fingers of one device share their nets, and fingers with equal sizes and
-# junctions are written back as one instance of the kit's device with m set
-# to their count. The kit scales each instance's mismatch with m, so the
+# fingers of one device share their nets, and fingers with equal sizes are
+# written back as one instance of the kit's device with m set to their
+# count. The kit scales each instance's mismatch with m, so the
 # statistics stay those of the separate fingers. Drain and source of a
 # finger are swapped where needed to match the others, since the device is
 # symmetric. Every other line passes through unchanged.
@@ -17,6 +17,18 @@ package require Tcl 8.6
 proc fail {message} {
     puts stderr "error: $message"
     exit 1
+}
+
+# A SPICE number with an optional scale suffix
+proc number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> value suffix]} {
+        fail "unreadable number '$text'"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($value)}]
+    }
+    expr {$value * [dict get $scales [string tolower $suffix]]}
 }
 
 if {[llength $argv] != 2} {
@@ -37,6 +49,7 @@ close $handle
 
 set body    {}
 set counts  [dict create]
+set sums    [dict create]
 set subckts 0
 set closing 0
 set fingers 0
@@ -73,20 +86,28 @@ foreach line $lines {
     }
 
     # Drain first where its net sorts first, so that both orientations of a
-    # finger give one key
-    set drain_side [list $drain [dict get $values ad] [dict get $values pd]]
-    set source_side [list $src [dict get $values as] [dict get $values ps]]
+    # finger give one key. Junction areas and perimeters are summed per side
+    # and written back as the mean of the group, which keeps the totals of
+    # each net exact, so edge fingers join the inner ones.
+    set drain_side [list $drain [number [dict get $values ad]] [number [dict get $values pd]]]
+    set source_side [list $src [number [dict get $values as]] [number [dict get $values ps]]]
     if {[string compare $drain $src] > 0} {
         lassign [list $source_side $drain_side] drain_side source_side
     }
     set extra [dict remove $values w l ad as pd ps]
-    set key [list $model $gate $bulk $drain_side $source_side \
+    set key [list $model $gate $bulk [lindex $drain_side 0] [lindex $source_side 0] \
                  [dict get $values w] [dict get $values l] $extra]
     if {![dict exists $counts $key]} {
         dict set counts $key 0
+        dict set sums $key {0.0 0.0 0.0 0.0}
         lappend body [list device $key]
     }
     dict incr counts $key
+    set total {}
+    foreach sum [dict get $sums $key] value [list {*}[lrange $drain_side 1 2] {*}[lrange $source_side 1 2]] {
+        lappend total [expr {$sum + $value}]
+    }
+    dict set sums $key $total
     incr fingers
 }
 
@@ -109,12 +130,13 @@ foreach entry $body {
         lappend out $item
         continue
     }
-    lassign $item model gate bulk drain_side source_side width length extra
-    lassign $drain_side drain area_d perimeter_d
-    lassign $source_side src area_s perimeter_s
+    lassign $item model gate bulk drain src width length extra
+    set count [dict get $counts $item]
+    lassign [lmap sum [dict get $sums $item] {expr {$sum / $count}}] area_d perimeter_d area_s perimeter_s
     set text "Xmerged$index $drain $gate $src $bulk $model w=$width l=$length"
-    append text " ad=$area_d as=$area_s pd=$perimeter_d ps=$perimeter_s"
-    append text " m=[dict get $counts $item]"
+    append text " ad=[format %.6gp [expr {$area_d*1e12}]] as=[format %.6gp [expr {$area_s*1e12}]]"
+    append text " pd=[format %.6gu [expr {$perimeter_d*1e6}]] ps=[format %.6gu [expr {$perimeter_s*1e6}]]"
+    append text " m=$count"
     dict for {name value} $extra {
         append text " $name=$value"
     }
