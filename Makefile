@@ -129,16 +129,17 @@ pex: layout cosim
 # ----------------------------------------------------------------------------
 # Crossings, outside CI
 # ----------------------------------------------------------------------------
-# The shortest bench of each block at the three crossings, then one start-up
-# transient at the crossing with the least noise margin. Every figure is
+# The shortest bench of each block, the gain-step and power-down benches at
+# the three crossings, then one start-up transient at the crossing with the
+# least noise margin. Every figure is
 # printed before a missed row sets the exit status.
 
 CROSSINGS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
 
 crossings: layout cosim
 	@status=0; \
-	$(SIGNOFF) sim crossings/dulna_crossings.toml ac s11 noise bias detpath \
-	    --corner $(CROSSINGS) -j 6 --out build/crossings || status=$$?; \
+	$(SIGNOFF) sim crossings/dulna_crossings.toml ac tune s11 noise bias detpath \
+	    modes compress pdown --corner $(CROSSINGS) -j 6 --out build/crossings || status=$$?; \
 	$(SIGNOFF) sim crossings/dulna_crossings.toml cal --corner ff_hot_low \
 	    --samples 0 --out build/crossings_cal || status=$$?; \
 	exit $$status

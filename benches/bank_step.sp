@@ -12,7 +12,7 @@ dulna bank_step: centre step of the tuning bank between codes 7 and 8
 * the tank impedance. XCAP has its tank held at VDD by an AC source, and its
 * current gives the bank's own capacitance and Q.
 Vdd    vdd   0     {vdd}
-XDRV   code3 code2 code1 code0 rst trk stb 0 vdd 0 dulna_static_drive code={code}
+XDRV   code3 code2 code1 code0 rst trk stb 0 gl pd vdd 0 dulna_static_drive code={code}
 XTANK  tank  code3 code2 code1 code0 vdd 0 dulna_bank
 XL     tank  vdd   dulna_coil
 Iin    0     tank  dc 0 ac 1

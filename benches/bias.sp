@@ -1,10 +1,10 @@
-dulna bias: operating point of the cascode mirror
+dulna bias: operating point of the cascode mirror, both gain modes
 * ============================================================================
 * bias.sp                    bias stack headroom and mirror error
 * ============================================================================
 .include $ROOT/cells/dulna_analog.spice
 .include $ROOT/benches/fixture.inc
-.param code=7
+.param code=7 low=0
 
 * ----------------------------------------------------------------------------
 * Port, supply and loads
@@ -16,8 +16,9 @@ Rs     port p1 50
 XCC    p1   rfin cap_cmim w=80u l=80u
 XREF   iref_src vdd 0                             dulna_iref_source
 Vmeas  iref_src iref 0
-XDRV   code3 code2 code1 code0 rst trk stb above vdd 0 dulna_static_drive code={code}
-XDUT   rfin out iref code3 code2 code1 code0 rst trk stb above vdd 0 dulna_analog
+XDRV   code3 code2 code1 code0 rst trk stb above gl pd vdd 0 dulna_static_drive
++      code={code} low={low}
+XDUT   rfin out iref code3 code2 code1 code0 rst trk stb above gl pd vdd 0 dulna_analog
 XMIX   out vmix 0                                 dulna_mixer_load
 
 .control
@@ -43,5 +44,14 @@ echo "mirror_error_pct = $&mirror_error_pct"
 echo "finger_ratio_error_pct = $&finger_ratio_error_pct"
 echo "id_m1_ma = $&id_m1_ma"
 echo "i_ref_ua = $&i_ref_ua"
+
+* Low gain: the same on-width, so the cascode node should not move
+alterparam low = 1
+reset
+op
+let vds_m1_low = v(xdut.xin.casc) - v(rfin)
+let id_m1_low_ma = v(rfin)/15.33*1000
+echo "vds_m1_low = $&vds_m1_low"
+echo "id_m1_low_ma = $&id_m1_low_ma"
 .endc
 .end

@@ -11,7 +11,7 @@ save v(out) v(rfin) v(done) v(enable) v(code3) v(code2) v(code1) v(code0)
 * reads the gain about 1 dB low. The trapezoidal rule lowers the tank's
 * resonance by about (2 pi f h)^2/12, which is 0.8% at a 20 ps step and
 * moved the calibration a code high. At 14 ps it is 0.4%.
-tran 10p 1095n 0 14p
+tran 10p 1235n 0 14p
 
 * Calibration time and final code
 let half = vdd/2
@@ -65,5 +65,28 @@ let slope = deriv(gain)
 meas ac reset_centre when slope=0 fall=1
 let spread_pct = abs(reset_centre/2.44e9 - 1)*100
 echo "spread_pct = $&spread_pct"
+
+* Code with most gain at 2.44 GHz in high gain, as the ac bench finds it,
+* against the calibrated code. The loop's vectors live in the constant plot,
+* which destroy leaves.
+setplot const
+let best_code = -1
+let best_gain = -1000
+let k = 0
+while k < 16
+  alterparam force_code = $&k
+  reset
+  ac lin 1 2.44e9 2.44e9
+  let gain = db(v(out)/v(rfin))
+  if gain > best_gain
+    let best_gain = gain
+    let best_code = k
+  end
+  destroy all
+  let k = k + 1
+end
+let code_offset = $calibrated_code - best_code
+echo "best_code = $&best_code"
+echo "code_offset = $&code_offset"
 .endc
 .end

@@ -5,6 +5,9 @@
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/cal_digital.inc
 .param force_code=-1
+
+* gain_low_req, 1 for a calibration started with low gain requested
+.param gain_req=0
 .csparam vdd={vdd}
 
 * -25 dBm available from 50 ohm is 35.57 mV peak at the open source
@@ -25,7 +28,7 @@ XMIX   out vmix 0                                 dulna_mixer_load
 * Clock, reset and pins
 * ----------------------------------------------------------------------------
 * 50 MHz, rising edges at 5 ns + k x 20 ns. Enable rises just after the
-* edge at 25 ns, so done is due 51 cycles later, near 1045 ns.
+* edge at 25 ns, so done is due 58 cycles later, near 1185 ns.
 Vclk   clk_in 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Vrst   rst_n  0 pwl(0 0 12n 0 12.1n {vdd})
 Ven    enable 0 pwl(0 0 30n 0 30.1n {vdd})
@@ -34,8 +37,11 @@ Vovr3  ovr3   0 0
 Vovr2  ovr2   0 0
 Vovr1  ovr1   0 0
 Vovr0  ovr0   0 0
+Vgreq  greq   0 {gain_req*vdd}
+Vpd    pd     0 0
 
-XLOGIC clk_in enable rst_n ovr ovr3 ovr2 ovr1 ovr0 above
-+      code3 code2 code1 code0 det_reset track strobe done vdd 0  dulna_cal_io
-XDUT   rfin out iref code3 code2 code1 code0 det_reset track strobe above vdd 0 dulna_analog
+XLOGIC clk_in enable rst_n ovr ovr3 ovr2 ovr1 ovr0 above greq pd
++      code3 code2 code1 code0 det_reset track strobe done gain_low vdd 0  dulna_cal_io
+XDUT   rfin out iref code3 code2 code1 code0 det_reset track strobe above gain_low pd vdd 0
++      dulna_analog
 

@@ -27,7 +27,7 @@ Vaux  vdd     0 {vdd}
 * ----------------------------------------------------------------------------
 * Clock, reset and pins
 * ----------------------------------------------------------------------------
-* As in detpath: the scan starts at 85 ns with track and code 0
+* As in detpath: the scan starts at 225 ns with track and code 0
 Vclk  clk_in 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Vrst  rst_n  0 pwl(0 0 12n 0 12.1n {vdd})
 Ven   enable 0 pwl(0 0 30n 0 30.1n {vdd})
@@ -36,9 +36,11 @@ Vovr3 ovr3   0 0
 Vovr2 ovr2   0 0
 Vovr1 ovr1   0 0
 Vovr0 ovr0   0 0
+Vgreq greq   0 0
+Vpd   pd     0 0
 
-XLOGIC clk_in enable rst_n ovr ovr3 ovr2 ovr1 ovr0 above
-+      code3 code2 code1 code0 det_reset track strobe done vdd 0 dulna_cal_io
+XLOGIC clk_in enable rst_n ovr ovr3 ovr2 ovr1 ovr0 above greq pd
++      code3 code2 code1 code0 det_reset track strobe done gain_low vdd 0 dulna_cal_io
 
 * ----------------------------------------------------------------------------
 * Detector output
@@ -55,7 +57,7 @@ Rout  level vdet {rout}
 * Blocks
 * ----------------------------------------------------------------------------
 XTH   vdet track vbest vdd_blk 0 dulna_th
-XCMP  vdet vbest strobe above vdd_blk 0 dulna_comparator
+XCMP  vdet vbest strobe above 0 0 vdd_blk 0 dulna_comparator
 
 * The hold node starts above the level, as a stale level would
 .ic v(vbest)=0.75
@@ -64,7 +66,7 @@ XCMP  vdet vbest strobe above vdd_blk 0 dulna_comparator
 .control
 set num_threads=1
 save v(vdet) v(vbest) v(track)
-tran 10p 565n 0 50p
+tran 10p 705n 0 50p
 
 * ----------------------------------------------------------------------------
 * Decisions

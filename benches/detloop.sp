@@ -22,7 +22,7 @@ dulna detector bias loop: step response and start-up from sleep
 Vblk  vdd_blk 0 {vdd}
 Vaux  vdd     0 {vdd}
 XREF  iref    vdd  0                  dulna_iref_source
-XIN   rfin    coil iref vbn 0         dulna_input
+XIN   rfin    coil iref vbn 0 0 vdd 0 dulna_input
 XL1   rfin    0                       dulna_choke
 XL2   vdd     coil                    dulna_coil
 Vstep vbn_det vbn pwl(0 0 {up_at} 0 {up_at+100p} 2m {down_at} 2m {down_at+100p} 0)
@@ -45,9 +45,9 @@ XBS   strobe     0          vdd 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Track is high through the code-0 slot, so the hold capacitor is on vdet
 * while the detector wakes.
-XDET  tank det_reset vdet vbn_det vdd_blk 0 dulna_detector
+XDET  tank det_reset vdet vbn_det asleep vdd_blk 0 dulna_detector
 XTH   vdet track vbest vdd_blk 0 dulna_th
-XCMP  vdet vbest strobe above vdd_blk 0 dulna_comparator
+XCMP  vdet vbest strobe above asleep 0 vdd_blk 0 dulna_comparator
 XLOAD above_load above vdd 0 sg13g2_buf_1
 
 .options method=gear reltol=1e-4 rshunt=1e12 itl1=1000 srcsteps=100

@@ -32,7 +32,7 @@ Vaux  vdd     0 {vdd}
 * Bias from the input stage
 * ----------------------------------------------------------------------------
 XREF  iref    vdd  0                  dulna_iref_source
-XIN   rfin    coil iref vbn 0         dulna_input
+XIN   rfin    coil iref vbn 0 0 vdd 0 dulna_input
 XL1   rfin    0                       dulna_choke
 XL2   vdd     coil                    dulna_coil
 
@@ -40,7 +40,8 @@ XL2   vdd     coil                    dulna_coil
 * Clock, reset and pins
 * ----------------------------------------------------------------------------
 * 50 MHz, rising edges at 5 ns + k x 20 ns. Enable rises after the edge at
-* 25 ns, so the scan starts at 85 ns with track and code 0.
+* 25 ns, so the settle phase starts at 85 ns with det_reset low and the scan
+* at 225 ns with track and code 0.
 Vclk  clk_in 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Vrst  rst_n  0 pwl(0 0 12n 0 12.1n {vdd})
 Ven   enable 0 pwl(0 0 30n 0 30.1n {vdd})
@@ -49,9 +50,11 @@ Vovr3 ovr3   0 0
 Vovr2 ovr2   0 0
 Vovr1 ovr1   0 0
 Vovr0 ovr0   0 0
+Vgreq greq   0 0
+Vpd   pd     0 0
 
-XLOGIC clk_in enable rst_n ovr ovr3 ovr2 ovr1 ovr0 above
-+      code3 code2 code1 code0 det_reset track strobe done vdd 0 dulna_cal_io
+XLOGIC clk_in enable rst_n ovr ovr3 ovr2 ovr1 ovr0 above greq pd
++      code3 code2 code1 code0 det_reset track strobe done gain_low vdd 0 dulna_cal_io
 
 * ----------------------------------------------------------------------------
 * Tank
@@ -63,16 +66,16 @@ Bamp  amp  0 V = pwl(v(code),
 +     0,{amp0},   1,{amp1},   2,{amp2},   3,{amp3},   4,{amp4},   5,{amp5},
 +     6,{amp6},   7,{amp7},   8,{amp8},   9,{amp9},   10,{amp10}, 11,{amp11},
 +     12,{amp12}, 13,{amp13}, 14,{amp14}, 15,{amp15})
-Vtone tone 0 pwl(0 0 80n 0 80.1n 1 625n 1 625.1n 0)
+Vtone tone 0 pwl(0 0 80n 0 80.1n 1 765n 1 765.1n 0)
 Brf   rf   0 V = {vdd} + v(tone)*v(amp)*sin(2*3.14159265*2.44e9*time)
 Rtank rf   tank 250
 
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-XDET  tank det_reset vdet vbn vdd_blk 0 dulna_detector
+XDET  tank det_reset vdet vbn asleep vdd_blk 0 dulna_detector
 XTH   vdet track vbest vdd_blk 0 dulna_th
-XCMP  vdet vbest strobe above vdd_blk 0 dulna_comparator
+XCMP  vdet vbest strobe above asleep 0 vdd_blk 0 dulna_comparator
 
 * The hold node starts above every corner's vdet, as a stale level would
 .ic v(vbest)=0.75
@@ -85,7 +88,7 @@ save v(vdet) v(vbest) v(track) v(done) v(code) i(Vblk)
 * ----------------------------------------------------------------------------
 * Pass 1: the whole scan
 * ----------------------------------------------------------------------------
-tran 5p 1200n 0 20p
+tran 5p 1350n 0 20p
 
 * Slot k starts when track rises with code 0, plus k x 60 ns
 meas tran scan_start when v(track)=vmid rise=1
@@ -174,7 +177,7 @@ alterparam amp1 = $amp_step
 alterparam amp2 = 0.06
 reset
 save v(vdet) v(vbest) v(track)
-tran 5p 270n 0 20p
+tran 5p 410n 0 20p
 meas tran scan_start when v(track)=vmid rise=1
 
 * Comparator input at the strobes of slots 1 and 2, and the logic's track

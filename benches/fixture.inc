@@ -32,14 +32,18 @@ Itail  tail  vss  1m
 * ----------------------------------------------------------------------------
 * Static code and control drivers
 * ----------------------------------------------------------------------------
-* Kit buffers, as the logic drives these pins. code is a parameter of the
-* instance; the detector is held in reset and the strobe and track are low.
-.subckt dulna_static_drive code3 code2 code1 code0 det_reset track strobe above vdd vss code=7
+* Kit buffers, as the logic drives these pins. code, low (gain_low) and off
+* (pd) are parameters of the instance; the detector is held in reset and the
+* strobe and track are low.
+.subckt dulna_static_drive code3 code2 code1 code0 det_reset track strobe above gain_low pd vdd vss
++ code=7 low=0 off=0
 Vc0   c0 vss  {vdd*(code-2*floor(code/2))}
 Vc1   c1 vss  {vdd*(floor(code/2)-2*floor(code/4))}
 Vc2   c2 vss  {vdd*(floor(code/4)-2*floor(code/8))}
 Vc3   c3 vss  {vdd*floor(code/8)}
 Vrst  rs vss  {vdd}
+Vlow  gl vss  {vdd*low}
+Voff  pw vss  {vdd*off}
 XB0   code0     c0  vdd vss  sg13g2_buf_1
 XB1   code1     c1  vdd vss  sg13g2_buf_1
 XB2   code2     c2  vdd vss  sg13g2_buf_1
@@ -48,4 +52,6 @@ XBR   det_reset rs  vdd vss  sg13g2_buf_1
 XBT   track     vss vdd vss  sg13g2_buf_1
 XBS   strobe    vss vdd vss  sg13g2_buf_1
 XBA   above_buf above vdd vss sg13g2_buf_1
+XBG   gain_low  gl  vdd vss  sg13g2_buf_1
+XBP   pd        pw  vdd vss  sg13g2_buf_1
 .ends dulna_static_drive

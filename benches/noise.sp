@@ -1,10 +1,10 @@
-dulna noise: noise figure at 2.44 GHz, bank static
+dulna noise: noise figure at 2.44 GHz, bank static, both gain modes
 * ============================================================================
 * noise.sp                   noise figure from .noise
 * ============================================================================
 .include $ROOT/cells/dulna_analog.spice
 .include $ROOT/benches/fixture.inc
-.param code=7
+.param code=7 low=0
 
 * ----------------------------------------------------------------------------
 * Port, supply and loads
@@ -17,8 +17,9 @@ Vrf    port 0  dc 0 ac 1
 Rs     port p1 50 noisy=0
 XCC    p1   rfin cap_cmim w=80u l=80u
 XREF   iref vdd 0                                 dulna_iref_source
-XDRV   code3 code2 code1 code0 rst trk stb above vdd 0 dulna_static_drive code={code}
-XDUT   rfin out iref code3 code2 code1 code0 rst trk stb above vdd 0 dulna_analog
+XDRV   code3 code2 code1 code0 rst trk stb above gl pd vdd 0 dulna_static_drive
++      code={code} low={low}
+XDUT   rfin out iref code3 code2 code1 code0 rst trk stb above gl pd vdd 0 dulna_analog
 XMIX   out vmix 0                                 dulna_mixer_load
 
 .control
@@ -47,5 +48,12 @@ setplot noise1
 let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 echo "nf_db = $&nf"
 echo "code = $&best_code"
+
+* Low gain at the same code
+alterparam low = 1
+reset
+noise v(out) Vrf lin 1 2.44e9 2.44e9
+let nf_low = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+echo "nf_low_db = $&nf_low"
 .endc
 .end

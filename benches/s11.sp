@@ -1,10 +1,10 @@
-dulna s11: input match over the band at the calibrated code
+dulna s11: input match over the band at the calibrated code, both gain modes
 * ============================================================================
 * s11.sp                     input reflection over the band
 * ============================================================================
 .include $ROOT/cells/dulna_analog.spice
 .include $ROOT/benches/fixture.inc
-.param code=7
+.param code=7 low=0
 
 * ----------------------------------------------------------------------------
 * Port, supply and loads
@@ -15,8 +15,9 @@ Vrf    port 0  dc 0 ac 1
 Rs     port p1 50
 XCC    p1   rfin cap_cmim w=80u l=80u
 XREF   iref vdd 0                                 dulna_iref_source
-XDRV   code3 code2 code1 code0 rst trk stb above vdd 0 dulna_static_drive code={code}
-XDUT   rfin out iref code3 code2 code1 code0 rst trk stb above vdd 0 dulna_analog
+XDRV   code3 code2 code1 code0 rst trk stb above gl pd vdd 0 dulna_static_drive
++      code={code} low={low}
+XDUT   rfin out iref code3 code2 code1 code0 rst trk stb above gl pd vdd 0 dulna_analog
 XMIX   out vmix 0                                 dulna_mixer_load
 
 .control
@@ -46,5 +47,13 @@ let s11 = db(2*v(p1)/v(port) - 1)
 let s11_db = vecmax(s11)
 echo "s11_db = $&s11_db"
 echo "code = $&best_code"
+
+* Low gain at the same code
+alterparam low = 1
+reset
+ac lin 85 2.400e9 2.4835e9
+let s11 = db(2*v(p1)/v(port) - 1)
+let s11_low_db = vecmax(s11)
+echo "s11_low_db = $&s11_low_db"
 .endc
 .end

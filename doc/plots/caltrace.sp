@@ -11,7 +11,7 @@ set wr_vecnames
 save v(enable) v(done) v(code3) v(code2) v(code1) v(code0) v(xdut.vdet) v(xdut.vbest)
 * The output step is 0.5 ns, enough for the plot. The 14 ps limit on the
 * internal step is the one of the cal bench.
-tran 500p 1095n 0 14p
+tran 500p 1235n 0 14p
 linearize v(enable) v(done) v(code3) v(code2) v(code1) v(code0) v(xdut.vdet) v(xdut.vbest)
 let half = vdd/2
 let code = 8*(v(code3) gt half) + 4*(v(code2) gt half) + 2*(v(code1) gt half) + (v(code0) gt half)

@@ -4,7 +4,7 @@ dulna curves: gain at every code, S11 and noise figure at the calibrated code
 * ============================================================================
 .include $ROOT/cells/dulna_analog.spice
 .include $ROOT/benches/fixture.inc
-.param code=7
+.param code=7 low=0
 
 * ----------------------------------------------------------------------------
 * Port, supply and loads
@@ -16,8 +16,9 @@ Vrf    port 0  dc 0 ac 1
 Rs     port p1 50 noisy=0
 XCC    p1   rfin cap_cmim w=80u l=80u
 XREF   iref vdd 0                                 dulna_iref_source
-XDRV   code3 code2 code1 code0 rst trk stb above vdd 0 dulna_static_drive code={code}
-XDUT   rfin out iref code3 code2 code1 code0 rst trk stb above vdd 0 dulna_analog
+XDRV   code3 code2 code1 code0 rst trk stb above gl pd vdd 0 dulna_static_drive
++      code={code} low={low}
+XDUT   rfin out iref code3 code2 code1 code0 rst trk stb above gl pd vdd 0 dulna_analog
 XMIX   out vmix 0                                 dulna_mixer_load
 
 .control
@@ -65,5 +66,14 @@ setplot noise3
 let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 echo "code = $&best_code"
 echo "nf_db = $&nf_db"
+
+* Gain in low gain at the same code
+alterparam low = 1
+reset
+ac lin 201 2.2e9 2.7e9
+let gain_low = db(v(out)/v(rfin))
+wrdata gain_low.dat gain_low
+meas ac gain_low_db find gain_low at=2.44e9
+echo "gain_low_db = $&gain_low_db"
 .endc
 .end

@@ -56,6 +56,7 @@ set trace [need [file join $trace_out spec caltrace tt caltrace.dat]]
 for {set k 0} {$k < 16} {incr k} {
     need [file join $curves gain_code_$k.dat]
 }
+need [file join $curves gain_low.dat]
 
 # Gain and noise figure against temperature
 set table [file join $out temperature.dat]
@@ -85,11 +86,17 @@ puts $handle "set title 'Gain at every code, tt, 1.2 V, 27 C, extracted core'"
 puts $handle "set xlabel 'Frequency (GHz)'"
 puts $handle "set ylabel 'Gain, pin to mixer input (dB)'"
 puts $handle "set key outside right font ',8'"
+# One colour a code, on a ramp from blue (code 0) to red (code 15)
 set lines {}
 for {set k 0} {$k < 16} {incr k} {
-    lappend lines "'$curves/gain_code_$k.dat' skip 1 using (\$1/1e9):2 with lines title 'code $k'"
+    set colour [format #%02x%02x%02x [expr {round(255*$k/15.0)}] 40 [expr {round(255*(15 - $k)/15.0)}]]
+    lappend lines "'$curves/gain_code_$k.dat' skip 1 using (\$1/1e9):2 with lines lc rgb '$colour' title 'code $k'"
 }
 puts $handle "plot [join $lines {, }]"
+puts $handle "set output 'doc/plots/gain_modes.png'"
+puts $handle "set title 'Gain in both modes at code $code, tt, 1.2 V, 27 C, extracted core'"
+puts $handle "set key inside top right font ',10'"
+puts $handle "plot '$curves/gain_code_$code.dat' skip 1 using (\$1/1e9):2 with lines title 'High gain', '$curves/gain_low.dat' skip 1 using (\$1/1e9):2 with lines title 'Low gain'"
 puts $handle "set output 'doc/plots/s11_nf.png'"
 puts $handle "set title 'S11 and noise figure at code $code, tt, 1.2 V, 27 C, extracted core'"
 puts $handle "set key inside top left font ',10'"
@@ -115,4 +122,4 @@ close $handle
 if {[catch {exec gnuplot $script >@ stdout 2>@ stderr}]} {
     fail "gnuplot failed on $script"
 }
-puts "plots: gain_codes.png s11_nf.png temperature.png caltrace.png in doc/plots"
+puts "plots: gain_codes.png gain_modes.png s11_nf.png temperature.png caltrace.png in doc/plots"
