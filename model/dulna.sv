@@ -16,8 +16,11 @@ module dulna_model #(
     input  logic       enable,
     input  logic       override_en,
     input  logic [3:0] override_code,
+    input  logic       gain_low_req,
+    input  logic       pd,
     output logic [3:0] code,
-    output logic       done
+    output logic       done,
+    output logic       gain_low
 );
 
     `include "dulna_params.svh"
@@ -29,6 +32,12 @@ module dulna_model #(
     localparam real PI      = 3.14159265358979323846;
     localparam real STEP_S  = 25.0e-12;
     localparam int  CODES   = 16;
+
+    // Modes of the input stage
+    localparam int  HIGH    = 0;
+    localparam int  LOW     = 1;
+    localparam int  OFF     = 2;
+    localparam int  MODES   = 3;
 
     // State order. Inductor currents are held as volts across CURRENT_SCALE,
     // so that every entry of A h has a similar size and the scaling and
@@ -58,7 +67,8 @@ module dulna_model #(
     // Observed values
     // ------------------------------------------------------------------------
 
-    real centre_hz [0:CODES-1];
+    real centre_hz     [0:CODES-1];
+    real centre_low_hz [0:CODES-1];
     real vdet;
     real vbest;
     real v_pin;
@@ -80,11 +90,14 @@ module dulna_model #(
         .override_en   (override_en),
         .override_code (override_code),
         .above         (above),
+        .gain_low_req  (gain_low_req),
+        .pd            (pd),
         .code          (code),
         .det_reset     (det_reset),
         .track         (track),
         .strobe        (strobe),
-        .done          (done)
+        .done          (done),
+        .gain_low      (gain_low)
     );
 
     // ------------------------------------------------------------------------
@@ -101,6 +114,70 @@ module dulna_model #(
     real trans_c;      // quadrature part of y21 as a transcapacitance
     real out_gain;
     real out_lead;
+
+    // Small-signal stage of the mode being built
+    real y11_re;
+    real y11_im;
+    real y21_re;
+    real y21_im;
+    real y22_re;
+    real y22_im;
+
+    // Square and cube of each mode, drain and input side
+    real drain_g2 [0:MODES-1];
+    real drain_g3 [0:MODES-1];
+    real input_g2 [0:MODES-1];
+    real input_g3 [0:MODES-1];
+
+    // Stage of each mode, from its own fit. Powered down, the stage has no
+    // transconductance, so the input and output conductances, square and
+    // cube that come with it are zero as well, and the pin and tank keep the
+    // high-gain capacitances. This leaves out the wake-up (the reference
+    // recharges CG1, CG2 and the group MIMs in about 250 ns), the off
+    // stage's feedthrough and leakage, and the sleep of the detector and
+    // comparator. A change of mode takes effect within one step.
+    task automatic stage_of(input int mode);
+        case (mode)
+            LOW: begin
+                y11_re = Y11_LOW_RE_S;
+                y11_im = Y11_LOW_IM_S;
+                y21_re = Y21_LOW_RE_S;
+                y21_im = Y21_LOW_IM_S;
+                y22_re = Y22_LOW_RE_S;
+                y22_im = Y22_LOW_IM_S;
+                drain_g2[mode] = G2_LOW_S_PER_V;
+                drain_g3[mode] = G3_LOW_S_PER_V2;
+                input_g2[mode] = G2_IN_LOW_S_PER_V;
+                input_g3[mode] = G3_IN_LOW_S_PER_V2;
+            end
+            OFF: begin
+                y11_re = 0.0;
+                y11_im = Y11_IM_S;
+                y21_re = 0.0;
+                y21_im = 0.0;
+                y22_re = 0.0;
+                y22_im = Y22_IM_S;
+                drain_g2[mode] = 0.0;
+                drain_g3[mode] = 0.0;
+                input_g2[mode] = 0.0;
+                input_g3[mode] = 0.0;
+            end
+            default: begin
+                y11_re = Y11_RE_S;
+                y11_im = Y11_IM_S;
+                y21_re = Y21_RE_S;
+                y21_im = Y21_IM_S;
+                y22_re = Y22_RE_S;
+                y22_im = Y22_IM_S;
+                drain_g2[mode] = G2_S_PER_V;
+                drain_g3[mode] = G3_S_PER_V2;
+                input_g2[mode] = G2_IN_S_PER_V;
+                input_g3[mode] = G3_IN_S_PER_V2;
+            end
+        endcase
+        trans_g = y21_re;
+        trans_c = y21_im/omega;
+    endtask
 
     task automatic clear_system();
         for (int i = 0; i < STATES*STATES; i++)
@@ -145,8 +222,8 @@ module dulna_model #(
         real pin_g;
         series_r = SOURCE_R_OHM + COUPLE_R_OHM;
         couple_c = COUPLE_C_F;
-        pin_c    = Y11_IM_S/omega + PIN_WIRE_C_F;
-        pin_g    = Y11_RE_S;
+        pin_c    = y11_im/omega + PIN_WIRE_C_F;
+        pin_g    = y11_re;
 
         a_cont[COUPLE*STATES + COUPLE] = -1.0/(series_r*couple_c);
         a_cont[COUPLE*STATES + PIN]    = -1.0/(series_r*couple_c);
@@ -165,11 +242,12 @@ module dulna_model #(
     // Parallel tank driven by the stage, its inductor with the coil's series
     // loss. The stage's drain current is y21 v_pin plus the fitted square
     // and cube, and it leaves the tank.
-    task automatic tank_rows(input int index);
+    task automatic tank_rows(input int mode, input int index);
         real tank_c;
         real tank_g;
-        tank_c = (bank_c_f(index) + Y22_IM_S/omega + LOAD_C_F)*(1.0 + TANK_SHIFT_PCT/100.0);
-        tank_g = bank_g_s(index) + Y22_RE_S + LOAD_G_S;
+        real centre;
+        tank_c = (bank_c_f(index) + y22_im/omega + LOAD_C_F)*(1.0 + TANK_SHIFT_PCT/100.0);
+        tank_g = bank_g_s(index) + y22_re + LOAD_G_S;
 
         for (int j = 0; j < STATES; j++)
             a_cont[TANK*STATES + j] = -trans_c*a_cont[PIN*STATES + j]/tank_c;
@@ -183,7 +261,11 @@ module dulna_model #(
         a_cont[COIL*STATES + TANK]  =  CURRENT_SCALE/bank_l_h(index);
         a_cont[COIL*STATES + COIL]  = -bank_coil_r_ohm(index)/bank_l_h(index);
 
-        centre_hz[index] = impedance_peak(tank_c, tank_g, bank_l_h(index), bank_coil_r_ohm(index));
+        centre = impedance_peak(tank_c, tank_g, bank_l_h(index), bank_coil_r_ohm(index));
+        if (mode == HIGH)
+            centre_hz[index] = centre;
+        if (mode == LOW)
+            centre_low_hz[index] = centre;
     endtask
 
     // Frequency of the largest tank impedance, by golden-section search
@@ -283,58 +365,64 @@ module dulna_model #(
     endtask
 
     // ------------------------------------------------------------------------
-    // Discrete system of every code
+    // Discrete system of every mode and code
     // ------------------------------------------------------------------------
     // The source is a ramp between samples (first-order hold) and the
-    // stage's nonlinear current is held over each step.
+    // stage's nonlinear current is held over each step. System number
+    // mode*CODES + code indexes the tables.
 
-    real step_state  [0:CODES*STATES*STATES-1];
-    real step_source [0:CODES*STATES-1];
-    real step_stage  [0:CODES*STATES-1];
-    real step_stage_in [0:CODES*STATES-1];
-    real step_ramp   [0:CODES*STATES-1];
-    real slope_state [0:CODES*STATES-1];
-    real slope_source[0:CODES-1];
-    real slope_stage [0:CODES-1];
-    real slope_stage_in [0:CODES-1];
+    localparam int SYSTEMS = MODES*CODES;
+
+    real step_state  [0:SYSTEMS*STATES*STATES-1];
+    real step_source [0:SYSTEMS*STATES-1];
+    real step_stage  [0:SYSTEMS*STATES-1];
+    real step_stage_in [0:SYSTEMS*STATES-1];
+    real step_ramp   [0:SYSTEMS*STATES-1];
+    real slope_state [0:SYSTEMS*STATES-1];
+    real slope_source[0:SYSTEMS-1];
+    real slope_stage [0:SYSTEMS-1];
+    real slope_stage_in [0:SYSTEMS-1];
 
     task automatic build_codes();
+        int system;
         omega    = 2.0*PI*CARRIER_HZ;
-        trans_g  = Y21_RE_S;
-        trans_c  = Y21_IM_S/omega;
         out_gain = OUT_RE;
         out_lead = OUT_IM/omega;
 
-        for (int index = 0; index < CODES; index++) begin
-            clear_system();
-            source_rows();
-            input_rows();
-            tank_rows(index);
+        for (int mode = 0; mode < MODES; mode++) begin
+            for (int index = 0; index < CODES; index++) begin
+                system = mode*CODES + index;
+                clear_system();
+                stage_of(mode);
+                source_rows();
+                input_rows();
+                tank_rows(mode, index);
 
-            for (int i = 0; i < WIDTH*WIDTH; i++)
-                m_arg[i] = 0.0;
-            for (int i = 0; i < STATES; i++) begin
-                for (int j = 0; j < STATES; j++)
-                    m_arg[i*WIDTH + j] = a_cont[i*STATES + j]*STEP_S;
-                m_arg[i*WIDTH + SOURCE] = b_source[i]*STEP_S;
-                m_arg[i*WIDTH + STAGE]  = b_stage[i]*STEP_S;
-                m_arg[i*WIDTH + STAGE_IN] = b_stage_in[i]*STEP_S;
-            end
-            m_arg[SOURCE*WIDTH + RAMP] = 1.0;
-            matrix_exp();
+                for (int i = 0; i < WIDTH*WIDTH; i++)
+                    m_arg[i] = 0.0;
+                for (int i = 0; i < STATES; i++) begin
+                    for (int j = 0; j < STATES; j++)
+                        m_arg[i*WIDTH + j] = a_cont[i*STATES + j]*STEP_S;
+                    m_arg[i*WIDTH + SOURCE]   = b_source[i]*STEP_S;
+                    m_arg[i*WIDTH + STAGE]    = b_stage[i]*STEP_S;
+                    m_arg[i*WIDTH + STAGE_IN] = b_stage_in[i]*STEP_S;
+                end
+                m_arg[SOURCE*WIDTH + RAMP] = 1.0;
+                matrix_exp();
 
-            for (int i = 0; i < STATES; i++) begin
-                for (int j = 0; j < STATES; j++)
-                    step_state[index*STATES*STATES + i*STATES + j] = m_sum[i*WIDTH + j];
-                step_source[index*STATES + i] = m_sum[i*WIDTH + SOURCE];
-                step_stage[index*STATES + i]  = m_sum[i*WIDTH + STAGE];
-                step_stage_in[index*STATES + i] = m_sum[i*WIDTH + STAGE_IN];
-                step_ramp[index*STATES + i]   = m_sum[i*WIDTH + RAMP];
-                slope_state[index*STATES + i] = a_cont[TANK*STATES + i];
+                for (int i = 0; i < STATES; i++) begin
+                    for (int j = 0; j < STATES; j++)
+                        step_state[system*STATES*STATES + i*STATES + j] = m_sum[i*WIDTH + j];
+                    step_source[system*STATES + i]   = m_sum[i*WIDTH + SOURCE];
+                    step_stage[system*STATES + i]    = m_sum[i*WIDTH + STAGE];
+                    step_stage_in[system*STATES + i] = m_sum[i*WIDTH + STAGE_IN];
+                    step_ramp[system*STATES + i]     = m_sum[i*WIDTH + RAMP];
+                    slope_state[system*STATES + i]   = a_cont[TANK*STATES + i];
+                end
+                slope_source[system]   = b_source[TANK];
+                slope_stage[system]    = b_stage[TANK];
+                slope_stage_in[system] = b_stage_in[TANK];
             end
-            slope_source[index] = b_source[TANK];
-            slope_stage[index]  = b_stage[TANK];
-            slope_stage_in[index] = b_stage_in[TANK];
         end
     endtask
 
@@ -369,14 +457,16 @@ module dulna_model #(
     bit  asleep;
 
     task automatic advance();
-        int  index;
+        int  mode;
+        int  system;
         int  base;
         real source_now;
         real total;
         real tank_slope;
 
-        index      = $isunknown(code) ? 7 : int'(code);
-        base       = index*STATES;
+        mode       = (pd === 1'b1) ? OFF : (gain_low === 1'b1) ? LOW : HIGH;
+        system     = mode*CODES + ($isunknown(code) ? 7 : int'(code));
+        base       = system*STATES;
         source_now = rf_source;
 
         for (int i = 0; i < STATES; i++) begin
@@ -385,19 +475,19 @@ module dulna_model #(
                   + step_stage_in[base + i]*stage_in_held
                   + step_ramp[base + i]*(source_now - source_held);
             for (int j = 0; j < STATES; j++)
-                total += step_state[index*STATES*STATES + i*STATES + j]*state[j];
+                total += step_state[system*STATES*STATES + i*STATES + j]*state[j];
             next_state[i] = total;
         end
         for (int i = 0; i < STATES; i++)
             state[i] = next_state[i];
 
-        source_held = source_now;
-        v_pin       = state[PIN];
-        stage_held  = G2_S_PER_V*v_pin*v_pin + G3_S_PER_V2*v_pin*v_pin*v_pin;
-        stage_in_held = G2_IN_S_PER_V*v_pin*v_pin + G3_IN_S_PER_V2*v_pin*v_pin*v_pin;
+        source_held   = source_now;
+        v_pin         = state[PIN];
+        stage_held    = drain_g2[mode]*v_pin*v_pin + drain_g3[mode]*v_pin*v_pin*v_pin;
+        stage_in_held = input_g2[mode]*v_pin*v_pin + input_g3[mode]*v_pin*v_pin*v_pin;
 
-        tank_slope = slope_source[index]*source_now + slope_stage[index]*stage_held
-                   + slope_stage_in[index]*stage_in_held;
+        tank_slope = slope_source[system]*source_now + slope_stage[system]*stage_held
+                   + slope_stage_in[system]*stage_in_held;
         for (int j = 0; j < STATES; j++)
             tank_slope += slope_state[base + j]*state[j];
         out      = out_gain*state[TANK] + out_lead*tank_slope;

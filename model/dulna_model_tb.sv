@@ -33,6 +33,8 @@ module dulna_model_tb #(
     logic [3:0] fixed_code;
     bit  calibrate;
     bit  tones;
+    bit  low_gain;
+    bit  power_down;
 
     // ------------------------------------------------------------------------
     // Model
@@ -45,8 +47,11 @@ module dulna_model_tb #(
     logic       enable;
     logic       override_en;
     logic [3:0] override_code;
+    logic       gain_low_req;
+    logic       pd;
     logic [3:0] code;
     logic       done;
+    logic       gain_low;
 
     dulna_model #(
         .TANK_SHIFT_PCT    (TANK_SHIFT_PCT),
@@ -59,8 +64,11 @@ module dulna_model_tb #(
         .enable        (enable),
         .override_en   (override_en),
         .override_code (override_code),
+        .gain_low_req  (gain_low_req),
+        .pd            (pd),
         .code          (code),
-        .done          (done)
+        .done          (done),
+        .gain_low      (gain_low)
     );
 
     initial clk = 1'b0;
@@ -139,6 +147,44 @@ module dulna_model_tb #(
                      sum_out[2*p]*scale,    sum_out[2*p+1]*scale);
     endtask
 
+    // Requests a gain mode and waits for the logic to apply it
+    task automatic set_gain_low(input logic request);
+        gain_low_req = request;
+        for (int i = 0; i < 20 && gain_low !== request; i++)
+            @(posedge clk);
+        if (gain_low !== request) begin
+            $display("error: gain_low not %b 20 cycles after the request", request);
+            $finish;
+        end
+    endtask
+
+    // Gain at the carrier, then two tones; tags carry the mode's suffix
+    task automatic gain_and_tones(input string suffix);
+        single_tone(CARRIER, gain_amplitude);
+        measure({"gain", suffix});
+
+        drive_hz[0]        = tone_low_hz;
+        drive_hz[1]        = tone_high_hz;
+        drive_amplitude[0] = tone_amplitude;
+        drive_amplitude[1] = tone_amplitude;
+        probes      = 4;
+        probe_hz[0] = tone_low_hz;
+        probe_hz[1] = tone_high_hz;
+        probe_hz[2] = 2.0*tone_low_hz - tone_high_hz;
+        probe_hz[3] = 2.0*tone_high_hz - tone_low_hz;
+        measure({"twotone", suffix});
+    endtask
+
+    task automatic sweep(input string tag);
+        for (int c = sweep_first_code; c <= sweep_last_code; c++) begin
+            override_code = c[3:0];
+            for (real hz = sweep_start_hz; hz <= sweep_stop_hz + 1.0; hz += sweep_step_hz) begin
+                single_tone(hz, gain_amplitude);
+                measure(tag);
+            end
+        end
+    endtask
+
     task automatic single_tone(input real hz, input real amplitude);
         drive_hz[0]        = hz;
         drive_amplitude[0] = amplitude;
@@ -170,6 +216,8 @@ module dulna_model_tb #(
         fixed_code       = 7;
         calibrate        = 1'b1;
         tones            = 1'b1;
+        low_gain         = 1'b0;
+        power_down       = 1'b0;
         void'($value$plusargs("cal_amplitude=%f", cal_amplitude));
         void'($value$plusargs("gain_amplitude=%f", gain_amplitude));
         void'($value$plusargs("tone_amplitude=%f", tone_amplitude));
@@ -187,15 +235,23 @@ module dulna_model_tb #(
             calibrate = 1'b0;
         if ($test$plusargs("no_tones"))
             tones = 1'b0;
+        if ($test$plusargs("low_gain"))
+            low_gain = 1'b1;
+        if ($test$plusargs("power_down"))
+            power_down = 1'b1;
 
         rst_n         = 1'b0;
         enable        = 1'b0;
         override_en   = 1'b0;
         override_code = 4'd0;
+        gain_low_req  = 1'b0;
+        pd            = 1'b0;
         single_tone(CARRIER, 0.0);
         #1;
         for (int i = 0; i < 16; i++)
             $display("centre_hz %0d %.9e", i, dut.centre_hz[i]);
+        for (int i = 0; i < 16; i++)
+            $display("centre_low_hz %0d %.9e", i, dut.centre_low_hz[i]);
 
         // Calibration with the tone, or a code held by the override
         if (calibrate) begin
@@ -220,34 +276,34 @@ module dulna_model_tb #(
             #1;
         end
 
-        // Gain at 2.44 GHz, then two tones
+        // Gain at 2.44 GHz and two tones, in high gain and then low gain
         if (tones) begin
-            single_tone(CARRIER, gain_amplitude);
-            measure("gain");
-
-            drive_hz[0]        = tone_low_hz;
-            drive_hz[1]        = tone_high_hz;
-            drive_amplitude[0] = tone_amplitude;
-            drive_amplitude[1] = tone_amplitude;
-            probes      = 4;
-            probe_hz[0] = tone_low_hz;
-            probe_hz[1] = tone_high_hz;
-            probe_hz[2] = 2.0*tone_low_hz - tone_high_hz;
-            probe_hz[3] = 2.0*tone_high_hz - tone_low_hz;
-            measure("twotone");
+            gain_and_tones("");
+            if (low_gain) begin
+                set_gain_low(1'b1);
+                gain_and_tones("_low");
+                set_gain_low(1'b0);
+            end
         end
 
         // Gain of each code against frequency, code held by the override
         if (sweep_last_code >= sweep_first_code) begin
             rst_n = 1'b1;
             override_en = 1'b1;
-            for (int c = sweep_first_code; c <= sweep_last_code; c++) begin
-                override_code = c[3:0];
-                for (real hz = sweep_start_hz; hz <= sweep_stop_hz + 1.0; hz += sweep_step_hz) begin
-                    single_tone(hz, gain_amplitude);
-                    measure("sweep");
-                end
+            sweep("sweep");
+            if (low_gain) begin
+                set_gain_low(1'b1);
+                sweep("sweep_low");
+                set_gain_low(1'b0);
             end
+        end
+
+        // Gain with the stage powered down
+        if (power_down) begin
+            pd = 1'b1;
+            single_tone(CARRIER, gain_amplitude);
+            measure("gain_off");
+            pd = 1'b0;
         end
 
         $display("model_run = done");

@@ -5,8 +5,8 @@
 #
 # Runs as the command of the model bench, from the project's root, with the
 # corner's SPICE header and cell netlist named by signoff. --lna-twotone adds
-# a two-tone transient of the whole LNA at the transistors' code, which takes
-# minutes and is left out of sign-off.
+# a two-tone transient of the whole LNA at the transistors' code in each gain
+# mode, which takes minutes and is left out of sign-off.
 
 package require Tcl 8.6
 
@@ -116,9 +116,8 @@ proc run_deck {name substitutions} {
     global stdcells
     set map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root \
                  @STDCELLS@ $stdcells]
-    set text [string map [concat $map $substitutions] [::model::read_text [file join $here $name.sp]]]
-    if {[regexp {@[A-Z_]+@} $text missing]} {
-        fail "deck $name.sp has no value for $missing"
+    if {[catch {::model::fill_deck [file join $here $name.sp] [concat $map $substitutions]} text]} {
+        fail $text
     }
     ::model::write_text [file join $run_dir $name.sp] $text
 
@@ -173,16 +172,15 @@ set input_log [run_deck input_y {}]
 if {[catch {::model::figure [::model::figures $input_log] input_pin_dc_v} pin_dc]} {
     fail "input_y.sp: $pin_dc"
 }
-set input_y [table input_y.txt frequency {y11_re y11_im y21_re y21_im y22_re y22_im}]
-set row [carrier_row $input_y]
-set y11 [complex_at $row y11]
-set y21 [complex_at $row y21]
-set y22 [complex_at $row y22]
-
-set y21_band {}
-foreach re [dict get $input_y y21_re] im [dict get $input_y y21_im] {
-    lappend y21_band [::model::cabs [list $re $im]]
+if {[catch {::model::read_stage [file join $run_dir input_y.txt] $carrier} stage]} {
+    fail "input_y.sp: $stage"
 }
+foreach mode {high low} {
+    foreach y {y11 y21 y22} {
+        set ${y}_$mode [dict get $stage $mode $y]
+    }
+}
+set y21_band [dict get $stage band]
 
 # ----------------------------------------------------------------------------
 # Other tank loads, output coupling and input network
@@ -211,7 +209,9 @@ if {$couple_c <= 0 || $choke_l <= 0} {
 # Bank with the coil at every code
 # ----------------------------------------------------------------------------
 
-set others_c [expr {$load_c + [lindex $y22 1]/$omega}]
+# The bank is fitted with the high-gain stage on the tank. Low gain differs
+# only by the stage's own y22, which the model adds.
+set others_c [expr {$load_c + [lindex $y22_high 1]/$omega}]
 run_deck bank [list @CLOADS@ [format %.6e $others_c]]
 set bank [dict create]
 for {set code 0} {$code < 16} {incr code} {
@@ -228,7 +228,7 @@ set tank_q {}
 set centres {}
 for {set code 0} {$code < 16} {incr code} {
     set fit [dict get $bank $code]
-    set total_g [expr {1.0/[dict get $fit r] + [lindex $y22 0] + $load_g}]
+    set total_g [expr {1.0/[dict get $fit r] + [lindex $y22_high 0] + $load_g}]
     if {$total_g <= 0} {
         fail "tank conductance at code $code is not positive ($total_g S)"
     }
@@ -249,7 +249,7 @@ set tone_window 100e-9
 run_deck twotone [list @PIN_DC@ [format %.6e $pin_dc] @TONE_V@ [format %.6e $pin_tone] \
                       @TONE_LOW_HZ@ $tone_low @TONE_HIGH_HZ@ $tone_high \
                       @STOP_NS@ [expr {round(($tone_first + $tone_window)*1e9) + 1}]]
-set tones [table twotone.txt time {pin drain input}]
+set tones [table twotone.txt time {pin drain input drain_low input_low}]
 set times [dict get $tones time]
 set first [expr {round($tone_first/$tone_step)}]
 set last  [expr {$first + round($tone_window/$tone_step) - 1}]
@@ -260,16 +260,22 @@ set im_low_hz  [expr {2*$tone_low - $tone_high}]
 set im_high_hz [expr {2*$tone_high - $tone_low}]
 foreach {name freq} [list low $tone_low high $tone_high im_low $im_low_hz im_high $im_high_hz \
                          sum [expr {$tone_low + $tone_high}]] {
-    set pin_$name   [::model::phasor [dict get $tones pin]   $tone_step $first $last $freq]
-    set drain_$name [::model::phasor [dict get $tones drain] $tone_step $first $last $freq]
-    set input_$name [::model::phasor [dict get $tones input] $tone_step $first $last $freq]
+    set pin_$name [::model::phasor [dict get $tones pin] $tone_step $first $last $freq]
 }
-set g3 [::model::cubic_fit $pin_low $pin_high $pin_im_low $pin_im_high \
-            $drain_im_low $drain_im_high $y21]
-set g2 [::model::square_fit $pin_low $pin_high $drain_sum]
-set g3_in [::model::cubic_fit $pin_low $pin_high $pin_im_low $pin_im_high \
-               $input_im_low $input_im_high $y11]
-set g2_in [::model::square_fit $pin_low $pin_high $input_sum]
+
+# Square and cube of each mode, drain and input side
+foreach mode {high low} suffix {"" _low} {
+    foreach {name freq} [list im_low $im_low_hz im_high $im_high_hz sum [expr {$tone_low + $tone_high}]] {
+        set drain_$name [::model::phasor [dict get $tones drain$suffix] $tone_step $first $last $freq]
+        set input_$name [::model::phasor [dict get $tones input$suffix] $tone_step $first $last $freq]
+    }
+    set g3_$mode [::model::cubic_fit $pin_low $pin_high $pin_im_low $pin_im_high \
+                      $drain_im_low $drain_im_high [set y21_$mode]]
+    set g2_$mode [::model::square_fit $pin_low $pin_high $drain_sum]
+    set g3_in_$mode [::model::cubic_fit $pin_low $pin_high $pin_im_low $pin_im_high \
+                         $input_im_low $input_im_high [set y11_$mode]]
+    set g2_in_$mode [::model::square_fit $pin_low $pin_high $input_sum]
+}
 
 # ----------------------------------------------------------------------------
 # Detector transfer and settling
@@ -323,41 +329,28 @@ if {[catch {::model::time_constant $det_times $det_values $step_time \
 
 set lna_log [run_deck lna [list @XCC@ $couple_mim @CARRIER_HZ@ $carrier]]
 set lna [::model::figures $lna_log]
-set lna_gains {}
-for {set code 0} {$code < 16} {incr code} {
-    if {[catch {::model::figure $lna lna_gain_db_$code} value]} {
-        fail "lna.sp: $value"
-    }
-    lappend lna_gains $value
+if {[catch {
+    set lna_gains [::model::code_figures $lna lna_gain_db_]
+    lassign [::model::calibrated $lna_gains [::model::code_figures $lna lna_gain_low_db_]] \
+        transistor_code transistor_gain transistor_gain_low
+} message]} {
+    fail "lna.sp: $message"
 }
-lassign [::model::worst max $lna_gains] transistor_gain transistor_code
 
 # ----------------------------------------------------------------------------
 # Parameters of the model
 # ----------------------------------------------------------------------------
 
-# Every value keeps a point or an exponent: a bare 2440000000 would be read
-# as a 32-bit integer and wrap.
-proc svh_number {value} {
-    set text [format %.10g $value]
-    if {![regexp {[.eE]} $text]} {
-        append text .0
-    }
-    return $text
-}
-
-proc svh_real {name value} {
-    format "localparam real %-14s = %s;" $name [svh_number $value]
-}
+interp alias {} svh_real {} ::model::svh_real
 
 proc svh_function {name values} {
     set lines [list "function automatic real ${name}(input int index);" "    case (index)"]
     set index 0
     foreach value $values {
         if {$index < [llength $values] - 1} {
-            lappend lines [format "        %2d: return %s;" $index [svh_number $value]]
+            lappend lines [format "        %2d: return %s;" $index [::model::svh_number $value]]
         } else {
-            lappend lines [format "        default: return %s;" [svh_number $value]]
+            lappend lines [format "        default: return %s;" [::model::svh_number $value]]
         }
         incr index
     }
@@ -378,30 +371,46 @@ set lines [list \
     "// Generated by model/fit.tcl from the block runs at $condition." \
     "// make model at tt writes the copy kept in model/." \
     "" \
-    [svh_real CARRIER_HZ     $carrier] \
-    [svh_real SOURCE_R_OHM   50.0] \
-    [svh_real COUPLE_C_F     $couple_c] \
-    [svh_real COUPLE_R_OHM   $couple_r] \
-    [svh_real PIN_WIRE_C_F   [dict get $wire rfin]] \
-    [svh_real Y11_RE_S       [lindex $y11 0]] \
-    [svh_real Y11_IM_S       [lindex $y11 1]] \
-    [svh_real CHOKE_L_H      $choke_l] \
-    [svh_real CHOKE_R_OHM    $choke_r] \
-    [svh_real Y21_RE_S       [lindex $y21 0]] \
-    [svh_real Y21_IM_S       [lindex $y21 1]] \
-    [svh_real G2_S_PER_V     $g2] \
-    [svh_real G3_S_PER_V2    $g3] \
-    [svh_real G2_IN_S_PER_V  $g2_in] \
-    [svh_real G3_IN_S_PER_V2 $g3_in] \
-    [svh_real Y22_RE_S       [lindex $y22 0]] \
-    [svh_real Y22_IM_S       [lindex $y22 1]] \
-    [svh_real LOAD_C_F       $load_c] \
-    [svh_real LOAD_G_S       $load_g] \
-    [svh_real OUT_RE         [lindex $transfer 0]] \
-    [svh_real OUT_IM         [lindex $transfer 1]] \
-    [svh_real DET_TAU_NS     [expr {$det_tau*1e9}]] \
-    [svh_real DET_SLEEP_NS   $sleep_ns] \
-    [format "localparam int  %-14s = %d;" DET_POINTS [llength $det_levels]] \
+    [svh_real CARRIER_HZ         $carrier] \
+    [svh_real SOURCE_R_OHM       50.0] \
+    [svh_real COUPLE_C_F         $couple_c] \
+    [svh_real COUPLE_R_OHM       $couple_r] \
+    [svh_real PIN_WIRE_C_F       [dict get $wire rfin]] \
+    [svh_real CHOKE_L_H          $choke_l] \
+    [svh_real CHOKE_R_OHM        $choke_r] \
+    [svh_real LOAD_C_F           $load_c] \
+    [svh_real LOAD_G_S           $load_g] \
+    [svh_real OUT_RE             [lindex $transfer 0]] \
+    [svh_real OUT_IM             [lindex $transfer 1]] \
+    "" \
+    "// Input stage in high gain" \
+    [svh_real Y11_RE_S           [lindex $y11_high 0]] \
+    [svh_real Y11_IM_S           [lindex $y11_high 1]] \
+    [svh_real Y21_RE_S           [lindex $y21_high 0]] \
+    [svh_real Y21_IM_S           [lindex $y21_high 1]] \
+    [svh_real Y22_RE_S           [lindex $y22_high 0]] \
+    [svh_real Y22_IM_S           [lindex $y22_high 1]] \
+    [svh_real G2_S_PER_V         $g2_high] \
+    [svh_real G3_S_PER_V2        $g3_high] \
+    [svh_real G2_IN_S_PER_V      $g2_in_high] \
+    [svh_real G3_IN_S_PER_V2     $g3_in_high] \
+    "" \
+    "// Input stage in low gain" \
+    [svh_real Y11_LOW_RE_S       [lindex $y11_low 0]] \
+    [svh_real Y11_LOW_IM_S       [lindex $y11_low 1]] \
+    [svh_real Y21_LOW_RE_S       [lindex $y21_low 0]] \
+    [svh_real Y21_LOW_IM_S       [lindex $y21_low 1]] \
+    [svh_real Y22_LOW_RE_S       [lindex $y22_low 0]] \
+    [svh_real Y22_LOW_IM_S       [lindex $y22_low 1]] \
+    [svh_real G2_LOW_S_PER_V     $g2_low] \
+    [svh_real G3_LOW_S_PER_V2    $g3_low] \
+    [svh_real G2_IN_LOW_S_PER_V  $g2_in_low] \
+    [svh_real G3_IN_LOW_S_PER_V2 $g3_in_low] \
+    "" \
+    "// Detector" \
+    [svh_real DET_TAU_NS         [expr {$det_tau*1e9}]] \
+    [svh_real DET_SLEEP_NS       $sleep_ns] \
+    [format "localparam int  %-18s = %d;" DET_POINTS [llength $det_levels]] \
     ""]
 set bank_c {}
 set bank_l {}
@@ -429,7 +438,7 @@ set params [file join $run_dir dulna_params.svh]
 
 set sources [list [file join $here dulna_model_tb.sv] [file join $here dulna.sv] \
                  [file join $root rtl dulna_cal.sv]]
-set plusargs [list +cal_amplitude=$cal_amplitude +gain_amplitude=1e-3 \
+set plusargs [list +cal_amplitude=$cal_amplitude +gain_amplitude=1e-3 +low_gain \
                   +tone_amplitude=$tone_amplitude +tone_low_hz=$tone_low +tone_high_hz=$tone_high]
 set model_dir [file join $run_dir model_build]
 file delete -force $model_dir
@@ -465,38 +474,23 @@ set model [::model::figures $model_text]
 if {[catch {
     set model_code [expr {int([::model::figure $model cal_code])}]
     set cal_time   [::model::figure $model cal_time_ns]
-    set found [::model::phasors $model_text]
+    set found [::model::run_phasors $model_text {"" _low}]
+    set model_centres     [::model::centres $model_text centre_hz]
+    set model_centres_low [::model::centres $model_text centre_low_hz]
 } message]} {
     fail "model run: $message"
 }
 
-set gain ""
-set tones [dict create]
-foreach item $found {
-    switch -- [dict get $item tag] {
-        gain    { set gain $item }
-        twotone { dict set tones [dict get $item freq] $item }
+foreach mode {high low} suffix {"" _low} {
+    set tones [dict get $found $suffix tones]
+    if {[catch {
+        set model_gain_$mode [::model::phasor_gain_db [dict get $found $suffix gain]]
+        set iip3_$mode [::model::iip3_dbm $tone_amplitude \
+                            [::model::tone_out $tones $tone_low] [::model::tone_out $tones $tone_high] \
+                            [::model::tone_out $tones $im_low_hz] [::model::tone_out $tones $im_high_hz]]
+    } message]} {
+        fail "model measures, $mode gain: $message"
     }
-}
-if {$gain eq "" || [dict size $tones] != 4} {
-    fail "the model run printed [expr {$gain eq "" ? 0 : 1}] gain and [dict size $tones] two-tone phasors, not 1 and 4"
-}
-proc tone_out {tones freq} {
-    foreach key [dict keys $tones] {
-        if {abs($key - $freq) < 1.0} {
-            return [dict get $tones $key out]
-        }
-    }
-    fail "no model phasor at $freq Hz"
-}
-if {[catch {
-    set model_gain [::model::db20 [expr {[::model::cabs [dict get $gain out]]
-                                        /[::model::cabs [dict get $gain pin]]}]]
-    set iip3 [::model::iip3_dbm $tone_amplitude \
-                  [tone_out $tones $tone_low] [tone_out $tones $tone_high] \
-                  [tone_out $tones $im_low_hz] [tone_out $tones $im_high_hz]]
-} message]} {
-    fail "model measures: $message"
 }
 
 # ----------------------------------------------------------------------------
@@ -514,50 +508,66 @@ proc figure {name value {format %.6g}} {
     puts "$name = [format $format $value]"
 }
 
-figure gain_error_db       [expr {abs($model_gain - $transistor_gain)}] %.4f
-figure iip3_dbm            $iip3 %.3f
-figure model_code          $model_code %d
-figure transistor_code     $transistor_code %d
-figure model_gain_db       $model_gain %.4f
-figure transistor_gain_db  $transistor_gain %.4f
-figure model_cal_time_ns   $cal_time %.1f
-figure tank_r_min_ohm      $tank_r_min %.2f
-figure tank_r_min_code     $tank_r_code %d
-figure tank_r_cal_ohm      [lindex $tank_r $model_code] %.2f
-figure tank_q_min          $tank_q_min %.3f
-figure step_min_pct        $step_min %.4f
-figure step_max_pct        $step_max %.4f
-figure centre_code0_ghz    [expr {[lindex $centres 0]/1e9}] %.5f
-figure centre_code15_ghz   [expr {[lindex $centres 15]/1e9}] %.5f
-figure y21_ms              [expr {[::model::cabs $y21]*1e3}] %.4f
-figure y21_phase_deg       [expr {atan2([lindex $y21 1], [lindex $y21 0])*180.0/$pi}] %.2f
-figure y21_band_spread_pct [expr {($y21_band_max/$y21_band_min - 1.0)*100.0}] %.3f
-figure y11_re_ms           [expr {[lindex $y11 0]*1e3}] %.4f
-figure y22_re_ms           [expr {[lindex $y22 0]*1e3}] %.5f
-figure g3_a_per_v3         $g3 %.5g
-figure g2_a_per_v2         $g2 %.5g
-figure g3_in_a_per_v3      $g3_in %.5g
-figure load_c_ff           [expr {$others_c*1e15}] %.2f
-figure det_tau_ns          [expr {$det_tau*1e9}] %.3f
-figure det_level_0_mv      [expr {[lindex $det_out 0]*1e3}] %.3f
-figure det_level_100_mv    [expr {[lindex $det_out 4]*1e3}] %.3f
+figure gain_error_db        [expr {abs($model_gain_high - $transistor_gain)}] %.4f
+figure gain_error_low_db    [expr {abs($model_gain_low - $transistor_gain_low)}] %.4f
+figure iip3_dbm             $iip3_high %.3f
+figure iip3_low_dbm         $iip3_low %.3f
+figure model_code           $model_code %d
+figure transistor_code      $transistor_code %d
+figure model_gain_db        $model_gain_high %.4f
+figure transistor_gain_db   $transistor_gain %.4f
+figure model_gain_low_db    $model_gain_low %.4f
+figure lna_gain_low_db      $transistor_gain_low %.4f
+figure model_gain_step_db   [expr {$model_gain_high - $model_gain_low}] %.4f
+figure model_cal_time_ns    $cal_time %.1f
+figure tank_r_min_ohm       $tank_r_min %.2f
+figure tank_r_min_code      $tank_r_code %d
+figure tank_r_cal_ohm       [lindex $tank_r $model_code] %.2f
+figure tank_q_min           $tank_q_min %.3f
+figure step_min_pct         $step_min %.4f
+figure step_max_pct         $step_max %.4f
+figure centre_code0_ghz     [expr {[lindex $centres 0]/1e9}] %.5f
+figure centre_code15_ghz    [expr {[lindex $centres 15]/1e9}] %.5f
+figure y21_ms               [expr {[::model::cabs $y21_high]*1e3}] %.4f
+figure y21_phase_deg        [expr {atan2([lindex $y21_high 1], [lindex $y21_high 0])*180.0/$pi}] %.2f
+figure y21_low_ms           [expr {[::model::cabs $y21_low]*1e3}] %.4f
+figure y21_low_phase_deg    [expr {atan2([lindex $y21_low 1], [lindex $y21_low 0])*180.0/$pi}] %.2f
+figure y21_band_spread_pct  [expr {($y21_band_max/$y21_band_min - 1.0)*100.0}] %.3f
+figure y11_re_ms            [expr {[lindex $y11_high 0]*1e3}] %.4f
+figure y11_low_re_ms        [expr {[lindex $y11_low 0]*1e3}] %.4f
+figure y22_re_ms            [expr {[lindex $y22_high 0]*1e3}] %.5f
+figure y22_low_re_ms        [expr {[lindex $y22_low 0]*1e3}] %.5f
+figure y22_im_ms            [expr {[lindex $y22_high 1]*1e3}] %.5f
+figure y22_low_im_ms        [expr {[lindex $y22_low 1]*1e3}] %.5f
+figure centre_shift_low_pct [expr {([lindex $model_centres_low $model_code]/[lindex $model_centres $model_code] - 1.0)*100.0}] %.4f
+figure g3_a_per_v3          $g3_high %.5g
+figure g2_a_per_v2          $g2_high %.5g
+figure g3_in_a_per_v3       $g3_in_high %.5g
+figure g3_low_a_per_v3      $g3_low %.5g
+figure g2_low_a_per_v2      $g2_low %.5g
+figure load_c_ff            [expr {$others_c*1e15}] %.2f
+figure det_tau_ns           [expr {$det_tau*1e9}] %.3f
+figure det_level_0_mv       [expr {[lindex $det_out 0]*1e3}] %.3f
+figure det_level_100_mv     [expr {[lindex $det_out 4]*1e3}] %.3f
 
 # ----------------------------------------------------------------------------
 # Two tones through the whole LNA, outside sign-off
 # ----------------------------------------------------------------------------
 
 if {$lna_twotone} {
-    run_deck lna_twotone [list @XCC@ $couple_mim @CODE@ $transistor_code \
-                              @TONE_V@ [format %.6e $tone_amplitude] \
-                              @TONE_LOW_HZ@ $tone_low @TONE_HIGH_HZ@ $tone_high \
-                              @STOP_NS@ [expr {round(($tone_first + $tone_window)*1e9) + 1}]]
-    set lna_tones [table lna_twotone.txt time {pin out}]
-    if {[llength [dict get $lna_tones time]] <= $last} {
-        fail "lna_twotone.txt is shorter than its window"
+    foreach mode {high low} low {0 1} suffix {"" _low} {
+        run_deck lna_twotone [list @XCC@ $couple_mim @CODE@ $transistor_code @LOW@ $low \
+                                  @TONE_V@ [format %.6e $tone_amplitude] \
+                                  @TONE_LOW_HZ@ $tone_low @TONE_HIGH_HZ@ $tone_high \
+                                  @STOP_NS@ [expr {round(($tone_first + $tone_window)*1e9) + 1}]]
+        set lna_tones [table lna_twotone.txt time {pin out}]
+        if {[llength [dict get $lna_tones time]] <= $last} {
+            fail "lna_twotone.txt is shorter than its window"
+        }
+        foreach {name freq} [list low $tone_low high $tone_high im_low $im_low_hz im_high $im_high_hz] {
+            set lna_$name [::model::phasor [dict get $lna_tones out] $tone_step $first $last $freq]
+        }
+        figure transistor_iip3${suffix}_dbm [::model::iip3_dbm $tone_amplitude $lna_low $lna_high \
+                                                 $lna_im_low $lna_im_high] %.3f
     }
-    foreach {name freq} [list low $tone_low high $tone_high im_low $im_low_hz im_high $im_high_hz] {
-        set lna_$name [::model::phasor [dict get $lna_tones out] $tone_step $first $last $freq]
-    }
-    figure transistor_iip3_dbm [::model::iip3_dbm $tone_amplitude $lna_low $lna_high \
-                                    $lna_im_low $lna_im_high] %.3f
 }

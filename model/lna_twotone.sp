@@ -6,28 +6,24 @@ dulna model: two tones through the whole LNA
 .include @NETLIST@
 .include @ROOT@/cells/dulna_analog.spice
 .include @ROOT@/benches/fixture.inc
-.param code=@CODE@
+.include @STDCELLS@
 
 * ----------------------------------------------------------------------------
 * Two tones, supply, loads and static code
 * ----------------------------------------------------------------------------
-* As in the ac bench, with the detector held in reset. The code pins are
-* driven by ideal levels, which the bank's own inverters buffer.
+* As in the ac bench: kit buffers drive the code and mode pins, the detector
+* is held in reset, and the strobe and track are low.
 Vdd    vdd   0     {vdd}
 Vmix   vmix  0     {vdd}
 Vlow   tone1 0     dc 0 sin(0 @TONE_V@ @TONE_LOW_HZ@)
 Vhigh  port  tone1 dc 0 sin(0 @TONE_V@ @TONE_HIGH_HZ@)
 Rs     port  p1    50
 XCC    p1    rfin  @XCC@
-XREF   iref  vdd 0                                    dulna_iref_source
-Vc0    code0 0     {vdd*(code-2*floor(code/2))}
-Vc1    code1 0     {vdd*(floor(code/2)-2*floor(code/4))}
-Vc2    code2 0     {vdd*(floor(code/4)-2*floor(code/8))}
-Vc3    code3 0     {vdd*floor(code/8)}
-Vrst   rst   0     {vdd}
-Vzero  low   0     0
-XDUT   rfin  out   iref code3 code2 code1 code0 rst low low above vdd 0 dulna_analog
-XMIX   out   vmix 0                                   dulna_mixer_load
+XREF   iref  vdd 0                                          dulna_iref_source
+XDRV   code3 code2 code1 code0 rst trk stb above gl pd vdd 0 dulna_static_drive
++      code=@CODE@ low=@LOW@
+XDUT   rfin  out   iref code3 code2 code1 code0 rst trk stb above gl pd vdd 0 dulna_analog
+XMIX   out   vmix 0                                         dulna_mixer_load
 
 .control
 set num_threads=1

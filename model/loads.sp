@@ -5,40 +5,51 @@ dulna model: tank loads, output coupling and input network
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/fixture.inc
+.include @STDCELLS@
+
+* ----------------------------------------------------------------------------
+* Supply and mode pins
+* ----------------------------------------------------------------------------
+Vdd    vdd    0      {vdd}
+Vghi   sel_hi 0      0
+Vpon   sel_on 0      0
+XGL    gl     sel_hi vdd 0                     sg13g2_buf_1
+XPD    pd     sel_on vdd 0                     sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Detector input with its bias and its own loads
 * ----------------------------------------------------------------------------
 * Held in reset, as the ac bench holds it once calibration is done. The
-* input stage only supplies vbn here.
-Vdd    vdd   0     {vdd}
-Vtin   tin   0     {vdd}
-XREF   iref  vdd 0                    dulna_iref_source
-XIN    rfin  tin   iref vbn 0         dulna_input
-XL1    rfin  0                        dulna_choke
-Vdet   tdet  0     dc {vdd} ac 1
-Vrst   rst   0     {vdd}
-Vlow   low   0     0
-XDET   tdet  rst   vdet vbn vdd 0     dulna_detector
-XTH    vdet  low   vbest vdd 0        dulna_th
-XCMP   vdet  vbest low above vdd 0    dulna_comparator
+* input stage only supplies vbn here, which the gain mode does not move, so
+* one mode serves both. A run with a second detector biased from a stage in
+* low gain gave the same admittance to nine digits.
+Vtin   tin    0      {vdd}
+XREF   iref   vdd 0                            dulna_iref_source
+XIN    rfin   tin    iref vbn gl pd vdd 0      dulna_input
+XL1    rfin   0                                dulna_choke
+Vdet   tdet   0      dc {vdd} ac 1
+Vrst   rst    0      {vdd}
+Vzero  low    0      0
+XDET   tdet   rst    vdet vbn asleep vdd 0     dulna_detector
+XTH    vdet   low    vbest vdd 0               dulna_th
+XCMP   vdet   vbest  low above asleep pd vdd 0 dulna_comparator
 
 * ----------------------------------------------------------------------------
 * Output MIM into the mixer load
 * ----------------------------------------------------------------------------
-Vto    tout  0     dc {vdd} ac 1
-Vmix   vmix  0     {vdd}
-XCO    tout  out   @XCO@
-Cwout  out   0     @CW_OUT@
-XMIX   out   vmix 0                   dulna_mixer_load
+Vto    tout   0      dc {vdd} ac 1
+Vmix   vmix   0      {vdd}
+XCO    tout   out    @XCO@
+Cwout  out    0      @CW_OUT@
+XMIX   out    vmix 0                           dulna_mixer_load
 
 * ----------------------------------------------------------------------------
 * Source coupling MIM and input choke, each alone
 * ----------------------------------------------------------------------------
-Vcc    pcc   0     dc 0 ac 1
-XCC    pcc   0     @XCC@
-Vch    pch   0     dc 0 ac 1
-XCH    pch   0     dulna_choke
+Vcc    pcc    0      dc 0 ac 1
+XCC    pcc    0      @XCC@
+Vch    pch    0      dc 0 ac 1
+XCH    pch    0                                dulna_choke
 
 .control
 set num_threads=1

@@ -26,6 +26,16 @@ proc ::model::write_text {path text} {
     close $handle
 }
 
+# Text of a model deck with its @NAME@ fields filled in from a list of
+# field and value pairs. A field left without a value is an error.
+proc ::model::fill_deck {path fields} {
+    set text [string map $fields [read_text $path]]
+    if {[regexp {@[A-Z_]+@} $text missing]} {
+        error "deck [file tail $path] has no value for $missing"
+    }
+    return $text
+}
+
 # ----------------------------------------------------------------------------
 # Numbers
 # ----------------------------------------------------------------------------
@@ -151,6 +161,36 @@ proc ::model::row_at {table scale value} {
 }
 
 # ----------------------------------------------------------------------------
+# Input stage in both gain modes
+# ----------------------------------------------------------------------------
+# Reads the table of input_y.sp. Returns a dict with y11, y21 and y22 as
+# {re im} for each mode (high, low) at one frequency, and band, the magnitude
+# of y21 in high gain at every row. A table without either mode fails.
+proc ::model::read_stage {path freq} {
+    set modes {high "" low _low}
+    set names {}
+    foreach {mode suffix} $modes {
+        foreach y {y11 y21 y22} {
+            lappend names ${y}${suffix}_re ${y}${suffix}_im
+        }
+    }
+    set table [read_table $path frequency $names]
+    set row [row_at $table frequency $freq]
+    set stage [dict create]
+    foreach {mode suffix} $modes {
+        foreach y {y11 y21 y22} {
+            dict set stage $mode $y [list [dict get $row ${y}${suffix}_re] [dict get $row ${y}${suffix}_im]]
+        }
+    }
+    set band {}
+    foreach re [dict get $table y21_re] im [dict get $table y21_im] {
+        lappend band [cabs [list $re $im]]
+    }
+    dict set stage band $band
+    return $stage
+}
+
+# ----------------------------------------------------------------------------
 # Tank from its admittance
 # ----------------------------------------------------------------------------
 # C in parallel with G and with L carrying the coil's series r. The centre is
@@ -239,6 +279,21 @@ proc ::model::worst {kind values} {
         incr index
     }
     list $best $best_index
+}
+
+# Calibrated code of a table of gains at every code: the code of the most
+# gain in high gain, as the loop calibrates, which low gain keeps. Returns
+# {code high_gain low_gain}.
+proc ::model::calibrated {gains gains_low} {
+    if {[llength $gains_low] != [llength $gains]} {
+        error "[llength $gains] gains in high gain, [llength $gains_low] in low gain"
+    }
+    lassign [worst max $gains] gain code
+    set low [lindex $gains_low $code]
+    if {![string is double -strict $low]} {
+        error "not a number: '$low'"
+    }
+    list $code $gain $low
 }
 
 # Centre step from each code to the next, percent of the higher centre
@@ -407,4 +462,102 @@ proc ::model::phasors {text} {
                            source [list $sre $sim] pin [list $pre $pim] out [list $ore $oim]]
     }
     return $found
+}
+
+# Gain and two-tone phasors of a model run for each mode suffix ("" for
+# high gain, _low for low gain). Returns a dict per suffix with gain, the
+# carrier phasor, and tones, the four two-tone phasors keyed by frequency.
+# Every mode needs exactly one gain phasor and four tones.
+proc ::model::run_phasors {text suffixes} {
+    set result [dict create]
+    foreach suffix $suffixes {
+        dict set result $suffix [dict create gain {} tones {}]
+    }
+    foreach item [phasors $text] {
+        set tag [dict get $item tag]
+        foreach suffix $suffixes {
+            if {$tag eq "gain$suffix"} {
+                if {[dict get $result $suffix gain] ne ""} {
+                    error "two gain$suffix phasors"
+                }
+                dict set result $suffix gain $item
+            } elseif {$tag eq "twotone$suffix"} {
+                dict set result $suffix tones [dict get $item freq] $item
+            }
+        }
+    }
+    foreach suffix $suffixes {
+        if {[dict get $result $suffix gain] eq ""} {
+            error "no gain$suffix phasor"
+        }
+        set count [dict size [dict get $result $suffix tones]]
+        if {$count != 4} {
+            error "$count twotone$suffix phasors, not 4"
+        }
+    }
+    return $result
+}
+
+# Output of the two-tone phasor nearest a frequency, within 1 Hz
+proc ::model::tone_out {tones freq} {
+    dict for {key item} $tones {
+        if {abs($key - $freq) < 1.0} {
+            return [dict get $item out]
+        }
+    }
+    error "no two-tone phasor at $freq Hz"
+}
+
+# Gain of a phasor, output over pin, in dB
+proc ::model::phasor_gain_db {item} {
+    db20 [expr {[cabs [dict get $item out]]/[cabs [dict get $item pin]]}]
+}
+
+# Tank centres that a model run prints as "TAG CODE HZ", codes 0 to 15
+proc ::model::centres {text tag} {
+    set found [dict create]
+    foreach {line code value} [regexp -all -inline -line "^$tag (\\S+) (\\S+)\$" $text] {
+        if {![string is integer -strict $code] || ![is_number $value]} {
+            error "garbled centre line: '$line'"
+        }
+        if {[dict exists $found $code]} {
+            error "two $tag lines for code $code"
+        }
+        dict set found $code [expr {double($value)}]
+    }
+    set values {}
+    for {set code 0} {$code < 16} {incr code} {
+        if {![dict exists $found $code]} {
+            error "no $tag line for code $code"
+        }
+        lappend values [dict get $found $code]
+    }
+    return $values
+}
+
+# Figures NAME0 to NAME15 of a log as a list
+proc ::model::code_figures {figures name} {
+    set values {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend values [figure $figures $name$code]
+    }
+    return $values
+}
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+# Every value keeps a point or an exponent: a bare 2440000000 would be read
+# as a 32-bit integer and wrap.
+proc ::model::svh_number {value} {
+    set text [format %.10g $value]
+    if {![regexp {[.eE]} $text]} {
+        append text .0
+    }
+    return $text
+}
+
+proc ::model::svh_real {name value} {
+    format "localparam real %-18s = %s;" $name [svh_number $value]
 }

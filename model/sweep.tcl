@@ -3,9 +3,10 @@
 # ============================================================================
 # tclsh model/sweep.tcl
 #
-# Runs the model as fitted at tt (model/dulna_params.svh) and writes
-# model/results/sweep_gain.txt and model/results/twotone.txt. A failed run
-# still writes both files, with its status and reason at the top.
+# Runs the model as fitted at tt (model/dulna_params.svh) in high and low
+# gain and writes model/results/sweep_gain.txt, sweep_gain_low.txt and
+# twotone.txt. A failed run still writes every file, with its status and
+# reason at the top.
 
 package require Tcl 8.6
 
@@ -13,12 +14,14 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here measures.tcl]
 
-set params    [file join $here dulna_params.svh]
-set results   [file join $here results]
-set build     [file join $root build sweep]
-set carrier   2.44e9
-set tone_low  2.43e9
-set tone_high 2.45e9
+set params     [file join $here dulna_params.svh]
+set results    [file join $here results]
+set build      [file join $root build sweep]
+set carrier    2.44e9
+set tone_low   2.43e9
+set tone_high  2.45e9
+set im_low_hz  [expr {2*$tone_low - $tone_high}]
+set im_high_hz [expr {2*$tone_high - $tone_low}]
 
 # Tone powers of the two-tone record, dBm available per tone
 set tone_powers {-40 -35 -30 -25 -20 -15 -10}
@@ -51,7 +54,7 @@ if {[catch {exec verilator --version} simulator]} {
 set simulator [lrange $simulator 0 1]
 
 set status "passed"
-set sweep_rows {}
+set sweep_rows [dict create "" {} _low {}]
 set tone_rows {}
 set cal_note ""
 
@@ -68,20 +71,24 @@ proc finish {} {
     global results sweep_rows tone_rows status cal_note
     file mkdir $results
 
-    set lines [header sweep_gain.txt "model gain against frequency at every code"]
-    lappend lines "# Gain is out over v_pin in dB, 1 mV source tone, each code held by the override." ""
-    set columns [list [format %-9s freq_ghz]]
-    for {set code 0} {$code < 16} {incr code} {
-        lappend columns [format %7s code$code]
+    foreach suffix {"" _low} mode {high low} {
+        set name sweep_gain$suffix.txt
+        set lines [header $name "model gain against frequency, $mode gain"]
+        lappend lines "# Gain is out over v_pin in dB, 1 mV source tone, each code held by the override." ""
+        set columns [list [format %-9s freq_ghz]]
+        for {set code 0} {$code < 16} {incr code} {
+            lappend columns [format %7s code$code]
+        }
+        lappend lines [join $columns " "]
+        lappend lines {*}[dict get $sweep_rows $suffix]
+        ::model::write_text [file join $results $name] "[join $lines \n]\n"
     }
-    lappend lines [join $columns " "]
-    lappend lines {*}$sweep_rows
-    ::model::write_text [file join $results sweep_gain.txt] "[join $lines \n]\n"
 
     set lines [header twotone.txt "model two-tone test at its calibrated code"]
     lappend lines "# Tones at 2.43 and 2.45 GHz from 50 ohm. Output levels are peak volts in dBV," \
-        "# third order is the larger of 2.41 and 2.47 GHz.$cal_note" ""
-    lappend lines [format "%-12s %-5s %-13s %-13s %s" tone_dbm code fund_out_dbv im3_out_dbv iip3_dbm]
+        "# third order is the larger of 2.41 and 2.47 GHz. Low gain keeps the code" \
+        "# calibrated in high gain.$cal_note" ""
+    lappend lines [format "%-5s %-12s %-5s %-13s %-13s %s" mode tone_dbm code fund_out_dbv im3_out_dbv iip3_dbm]
     lappend lines {*}$tone_rows
     ::model::write_text [file join $results twotone.txt] "[join $lines \n]\n"
 
@@ -89,7 +96,7 @@ proc finish {} {
         puts stderr "error: $status"
         exit 1
     }
-    puts "model/results/sweep_gain.txt and model/results/twotone.txt written"
+    puts "model/results/sweep_gain.txt, sweep_gain_low.txt and twotone.txt written"
     exit 0
 }
 
@@ -133,32 +140,37 @@ proc run_model {log args} {
 # Gain against frequency
 # ----------------------------------------------------------------------------
 
-set text [run_model [file join $build sweep.log] +no_calibration +no_tones \
+set text [run_model [file join $build sweep.log] +no_calibration +no_tones +low_gain \
               +sweep_first_code=0 +sweep_last_code=15 +sweep_start_hz=2.2e9 \
               +sweep_stop_hz=2.7e9 +sweep_step_hz=10e6 +settle_steps=800 +window_steps=4000]
 if {[catch {::model::phasors $text} found]} {
     stop "sweep: $found"
 }
-set gains [dict create]
-foreach item $found {
-    set key [format %.3f [expr {[dict get $item freq]/1e9}]]
-    if {[catch {::model::db20 [expr {[::model::cabs [dict get $item out]]/[::model::cabs [dict get $item pin]]}]} gain]} {
-        stop "sweep at $key GHz, code [dict get $item code]: $gain"
-    }
-    dict set gains $key [dict get $item code] $gain
-}
-if {[dict size $gains] != 51} {
-    stop "sweep gave [dict size $gains] frequencies, not 51"
-}
-foreach key [lsort -real [dict keys $gains]] {
-    set row [list [format %-9s $key]]
-    for {set code 0} {$code < 16} {incr code} {
-        if {![dict exists $gains $key $code]} {
-            stop "sweep has no gain at $key GHz for code $code"
+foreach suffix {"" _low} mode {high low} {
+    set gains [dict create]
+    foreach item $found {
+        if {[dict get $item tag] ne "sweep$suffix"} {
+            continue
         }
-        lappend row [format %7.2f [dict get $gains $key $code]]
+        set key [format %.3f [expr {[dict get $item freq]/1e9}]]
+        if {[catch {::model::phasor_gain_db $item} gain]} {
+            stop "sweep in $mode gain at $key GHz, code [dict get $item code]: $gain"
+        }
+        dict set gains $key [dict get $item code] $gain
     }
-    lappend sweep_rows [join $row " "]
+    if {[dict size $gains] != 51} {
+        stop "sweep in $mode gain gave [dict size $gains] frequencies, not 51"
+    }
+    foreach key [lsort -real [dict keys $gains]] {
+        set row [list [format %-9s $key]]
+        for {set code 0} {$code < 16} {incr code} {
+            if {![dict exists $gains $key $code]} {
+                stop "sweep in $mode gain has no gain at $key GHz for code $code"
+            }
+            lappend row [format %7.2f [dict get $gains $key $code]]
+        }
+        dict lappend sweep_rows $suffix [join $row " "]
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -167,35 +179,34 @@ foreach key [lsort -real [dict keys $gains]] {
 
 foreach power $tone_powers {
     set amplitude [amplitude_of $power]
-    set text [run_model [file join $build twotone_$power.log] +tone_amplitude=$amplitude \
+    set text [run_model [file join $build twotone_$power.log] +low_gain +tone_amplitude=$amplitude \
                   +tone_low_hz=$tone_low +tone_high_hz=$tone_high]
     if {[catch {
         set figures [::model::figures $text]
         set code [expr {int([::model::figure $figures cal_code])}]
         set cal_time [::model::figure $figures cal_time_ns]
-        set tones [dict create]
-        foreach item [::model::phasors $text] {
-            if {[dict get $item tag] eq "twotone"} {
-                dict set tones [format %.3f [expr {[dict get $item freq]/1e9}]] [dict get $item out]
-            }
-        }
-        foreach key {2.430 2.450 2.410 2.470} {
-            if {![dict exists $tones $key]} {
-                error "no output phasor at $key GHz"
-            }
-        }
-        set fund [lindex [::model::worst min [list [::model::cabs [dict get $tones 2.430]] \
-                                                   [::model::cabs [dict get $tones 2.450]]]] 0]
-        set im3  [lindex [::model::worst max [list [::model::cabs [dict get $tones 2.410]] \
-                                                   [::model::cabs [dict get $tones 2.470]]]] 0]
-        set iip3 [::model::iip3_dbm $amplitude [dict get $tones 2.430] [dict get $tones 2.450] \
-                      [dict get $tones 2.410] [dict get $tones 2.470]]
+        set found [::model::run_phasors $text {"" _low}]
     } message]} {
         stop "two tones at $power dBm: $message"
     }
-    set cal_note "\n# Calibrated with a -25 dBm tone before each row, done [format %.1f $cal_time] ns after enable."
-    lappend tone_rows [format "%-12s %-5d %-13.3f %-13.3f %.3f" $power $code \
-                           [::model::db20 $fund] [::model::db20 $im3] $iip3]
+    foreach suffix {"" _low} mode {high low} {
+        set tones [dict get $found $suffix tones]
+        if {[catch {
+            set outputs {}
+            foreach freq [list $tone_low $tone_high $im_low_hz $im_high_hz] {
+                lappend outputs [::model::tone_out $tones $freq]
+            }
+            lassign $outputs fund_low fund_high im_low im_high
+            set fund [lindex [::model::worst min [list [::model::cabs $fund_low] [::model::cabs $fund_high]]] 0]
+            set im3  [lindex [::model::worst max [list [::model::cabs $im_low] [::model::cabs $im_high]]] 0]
+            set iip3 [::model::iip3_dbm $amplitude $fund_low $fund_high $im_low $im_high]
+            lappend tone_rows [format "%-5s %-12s %-5d %-13.3f %-13.3f %.3f" $mode $power $code \
+                                   [::model::db20 $fund] [::model::db20 $im3] $iip3]
+        } message]} {
+            stop "two tones at $power dBm in $mode gain: $message"
+        }
+    }
+    set cal_note "\n# Calibrated with a -25 dBm tone before each pair of rows, done [format %.1f $cal_time] ns after enable."
 }
 
 finish

@@ -99,6 +99,13 @@ outcome [expr {$rising eq {1.5 2} && $falling eq {1.5 0}}] model_worst_max "got 
 set message [raised {::model::worst min {1.0 x}}]
 outcome [string match "not a number*" $message] model_worst_garbled "error: $message"
 
+# Low gain keeps the code of the most high gain, not its own best
+set rising  [::model::calibrated {10 12 11 9} {0 -1 2 1}]
+set falling [::model::calibrated {9 11 12 10} {1 2 -1 0}]
+set message [raised {::model::calibrated {10 12 11 9} {0 -1 2}}]
+outcome [expr {$rising eq {1 12 -1} && $falling eq {2 12 -1} && $message ne ""}] model_calibrated_code \
+    "got $rising and $falling (code, high, low); short low list: $message"
+
 set steps [::model::centre_steps {2.6e9 2.57e9 2.55e9}]
 outcome [expr {[close_to [lindex $steps 0] 1.153846 1e-5] && [close_to [lindex $steps 1] 0.778210 1e-5]}] \
     model_centre_steps "got $steps"
@@ -167,6 +174,153 @@ outcome [expr {[string match "garbled phasor*" $message] && $garbled ne "" && $a
     model_log_garbled "errors: $message; $garbled; $absent"
 
 # ----------------------------------------------------------------------------
+# Input stage in both gain modes
+# ----------------------------------------------------------------------------
+# A stand-in two-port with y = g + j omega c in each mode runs through the
+# fit's own deck, model/input_y.sp.
+
+set stage_values {
+    g11_high  25e-3    c11_high 300e-15  g21_high -25e-3    c21_high 100e-15
+    g22_high  0.1e-3   c22_high 30e-15
+    g11_low   24e-3    c11_low  310e-15  g21_low  -6.25e-3  c21_low  25e-15
+    g22_low   0.4e-3   c22_low  76e-15
+}
+
+proc stage_expected {mode y} {
+    global stage_values pi
+    set w [expr {2.0*$pi*2.44e9}]
+    set index [string range $y 1 end]
+    list [dict get $stage_values g${index}_$mode] [expr {$w*[dict get $stage_values c${index}_$mode]}]
+}
+
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set env(PDK) ihp-sg13g2
+set env(OMP_NUM_THREADS) 1
+set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+
+proc run_stage_deck {} {
+    global build_root case_root root kit stage_values
+    set dir [file join $build_root stage]
+    file mkdir $dir
+    set models [file join $kit libs.tech ngspice models]
+    set header [list "* stand-in conditions" \
+                    ".lib [file join $models cornerMOSlv.lib] mos_tt" \
+                    ".lib [file join $models cornerRES.lib] res_typ" \
+                    ".lib [file join $models cornerCAP.lib] cap_typ" \
+                    ".temp 27" ".param vdd=1.2" \
+                    ".include [file join $root models inductors.spice]"]
+    dict for {name value} $stage_values {
+        lappend header [format ".param %s=%.12g" $name $value]
+    }
+    ::model::write_text [file join $dir header.spice] "[join $header \n]\n"
+    file copy -force [file join $kit libs.tech ngspice .spiceinit] $dir
+    set fields [list @HEADER@ [file join $dir header.spice] \
+                    @NETLIST@ [file join $case_root model_standin_stage.spice] @ROOT@ $root \
+                    @STDCELLS@ [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]]
+    ::model::write_text [file join $dir input_y.sp] \
+        [::model::fill_deck [file join $root model input_y.sp] $fields]
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b input_y.sp >& input_y.log}]
+    cd $here
+    if {$failed} {
+        error "ngspice failed; see build/tests/model/stage/input_y.log"
+    }
+    return [file join $dir input_y.txt]
+}
+
+set stage ""
+if {[catch {::model::read_stage [run_stage_deck] 2.44e9} stage]} {
+    foreach mode {high low} {
+        outcome 0 model_stage_fit_$mode "no stage fit: $stage"
+    }
+    set stage ""
+} else {
+    foreach mode {high low} {
+        set ok 1
+        set detail {}
+        foreach y {y11 y21 y22} {
+            set got [dict get $stage $mode $y]
+            set expected [stage_expected $mode $y]
+            set ok [expr {$ok && [::model::cabs [::model::csub $got $expected]] <= 1e-6*[::model::cabs $expected]}]
+            lappend detail [format "%s %.5g%+.5gj mS (%.5g%+.5gj)" $y \
+                                {*}[::model::cscale $got 1e3] {*}[::model::cscale $expected 1e3]]
+        }
+        outcome $ok model_stage_fit_$mode [join $detail ", "]
+    }
+}
+
+foreach {name file pattern} {
+    model_stage_no_low      model_input_y_no_low.txt      "*no column y11_low_re*"
+    model_stage_garbled_low model_input_y_garbled_low.txt "*not a number*"
+} {
+    set message [raised {::model::read_stage [file join $case_root $file] 2.44e9}]
+    outcome [string match $pattern $message] $name "error: $message"
+}
+
+# ----------------------------------------------------------------------------
+# Model run logs
+# ----------------------------------------------------------------------------
+
+set text [::model::read_text [file join $case_root model_run_no_low.log]]
+set message [raised {::model::run_phasors $text {"" _low}}]
+set low_line "phasor gain_low 6 2.440000e+09 1.000000000e-03 0.0 5.010000000e-04 -1.200000000e-05 9.850000000e-04 -2.700000000e-05"
+set high_only [raised {::model::run_phasors $text {""}}]
+outcome [expr {[string match "no gain_low phasor*" $message] && $high_only eq ""}] model_run_no_low \
+    "error: $message; high gain alone: [expr {$high_only eq "" ? "read" : $high_only}]"
+
+# The same lines with the low-gain ones first or last give the same gains
+set lines [split [string trim $text] \n]
+set high_lines [lsearch -all -inline -not -glob $lines "phasor *_low *"]
+set low_lines  [concat [list $low_line] [lsearch -all -inline -glob $lines "phasor *_low *"]]
+set gains {}
+foreach order [list [concat $high_lines $low_lines] [concat $low_lines $high_lines]] {
+    if {[catch {
+        set found [::model::run_phasors [join $order \n] {"" _low}]
+        lappend gains [format "%.4f %.4f %.4g" \
+            [::model::phasor_gain_db [dict get $found "" gain]] \
+            [::model::phasor_gain_db [dict get $found _low gain]] \
+            [::model::cabs [::model::tone_out [dict get $found _low tones] 2.41e9]]]
+    } message]} {
+        lappend gains "error: $message"
+    }
+}
+set expected_high [::model::db20 [expr {hypot(3.94e-3, 1.1e-4)/hypot(5.01e-4, 1.2e-5)}]]
+set expected_low  [::model::db20 [expr {hypot(9.85e-4, 2.7e-5)/hypot(5.01e-4, 1.2e-5)}]]
+set expected [format "%.4f %.4f %.4g" $expected_high $expected_low [expr {hypot(5.2e-6, 2.5e-7)}]]
+outcome [expr {[lindex $gains 0] eq $expected && [lindex $gains 1] eq $expected}] model_run_phasor_order \
+    "low gain last: [lindex $gains 0]; first: [lindex $gains 1] (expected $expected)"
+
+set figures ""
+for {set code 0} {$code < 16} {incr code} {
+    append figures "lna_gain_db_$code = [expr {18.0 - abs($code - 6)}]\n"
+    if {$code != 9} {
+        append figures "lna_gain_low_db_$code = [expr {5.0 - abs($code - 6)}]\n"
+    }
+}
+set missing [raised {::model::code_figures [::model::figures $figures] lna_gain_low_db_}]
+set garbled [raised {::model::code_figures [::model::figures "$figures\nlna_gain_low_db_9 = nan"] lna_gain_low_db_}]
+set high [::model::code_figures [::model::figures $figures] lna_gain_db_]
+outcome [expr {$missing eq "no figure lna_gain_low_db_9" && [string match "*not a number*" $garbled]
+               && [lindex $high 6] == 18.0}] model_lna_low_missing "errors: $missing; $garbled"
+
+set text ""
+for {set code 0} {$code < 16} {incr code} {
+    append text "centre_hz $code [expr {2.6e9 - $code*25e6}]\n"
+    if {$code != 11} {
+        append text "centre_low_hz $code [expr {2.6e9 - $code*25e6 - 1e6}]\n"
+    }
+}
+set high [::model::centres $text centre_hz]
+set missing [raised {::model::centres $text centre_low_hz}]
+set garbled [raised {::model::centres "$text\ncentre_low_hz 11 2.3x9" centre_low_hz}]
+outcome [expr {[lindex $high 11] == 2.325e9 && [string match "no centre_low_hz line for code 11" $missing]
+               && [string match "garbled centre line*" $garbled]}] model_centres_low_missing \
+    "code 11 high [lindex $high 11] Hz; errors: $missing; $garbled"
+
+# ----------------------------------------------------------------------------
 # Model with the stand-in values
 # ----------------------------------------------------------------------------
 
@@ -204,22 +358,46 @@ proc run_image {command name args} {
     return $text
 }
 
-# Pin to tank: the stand-in's tank impedance, times 25 mS
-proc standin_tank {f {shift 0.0}} {
+# Tank impedance of code 6 in either mode. Low gain adds 900 ohm and one
+# code step of 46 fF.
+proc standin_tank {f {shift 0.0} {mode high}} {
     global pi
     set w [expr {2.0*$pi*$f}]
     set c [expr {2.13e-12*(1.0 + $shift/100.0)}]
-    ::model::cdiv {1.0 0.0} [list [expr {1.0/300}] [expr {$w*$c - 1.0/($w*2e-9)}]]
+    set g [expr {1.0/300}]
+    if {$mode eq "low"} {
+        set c [expr {$c + 46e-15*(1.0 + $shift/100.0)}]
+        set g [expr {$g + 1.0/900}]
+    }
+    ::model::cdiv {1.0 0.0} [list $g [expr {$w*$c - 1.0/($w*2e-9)}]]
 }
 
-# Source to pin: 50 ohm and 10 pF in series, then 25 mS, 20 fF and the choke
-proc standin_input {f} {
+# Source to pin: 50 ohm and 10 pF in series, then the stage's conductance,
+# 20 fF and the choke
+proc standin_input {f {conductance 25e-3}} {
     global pi
     set w [expr {2.0*$pi*$f}]
     set series [list 50.0 [expr {-1.0/($w*10e-12)}]]
-    set shunt [::model::cadd [list 25e-3 [expr {$w*20e-15}]] \
+    set shunt [::model::cadd [list $conductance [expr {$w*20e-15}]] \
                    [::model::cdiv {1.0 0.0} [list 15.0 [expr {$w*10e-9}]]]]
     ::model::cdiv {1.0 0.0} [::model::cadd {1.0 0.0} [::model::cmul $series $shunt]]
+}
+
+# IIP3 of the stand-in from the analytic tones of a transconductance gm
+# with cube g3 into the tank of a mode
+proc standin_iip3 {amplitude gm g3 mode} {
+    set v1 [::model::cabs [::model::cscale [standin_input 2.43e9] $amplitude]]
+    set v2 [::model::cabs [::model::cscale [standin_input 2.45e9] $amplitude]]
+    ::model::iip3_dbm $amplitude \
+        [list [expr {[::model::cabs [standin_tank 2.43e9 0.0 $mode]]*$v1*abs(-$gm + $g3*(0.75*$v1*$v1 + 1.5*$v2*$v2))}] 0] \
+        [list [expr {[::model::cabs [standin_tank 2.45e9 0.0 $mode]]*$v2*abs(-$gm + $g3*(0.75*$v2*$v2 + 1.5*$v1*$v1))}] 0] \
+        [list [expr {[::model::cabs [standin_tank 2.41e9 0.0 $mode]]*0.75*abs($g3)*$v1*$v1*$v2}] 0] \
+        [list [expr {[::model::cabs [standin_tank 2.47e9 0.0 $mode]]*0.75*abs($g3)*$v2*$v2*$v1}] 0]
+}
+
+# Phasors of one tag
+proc tagged {found tag} {
+    lmap item $found {expr {[dict get $item tag] eq $tag ? $item : [continue]}}
 }
 
 # Frequency where the phase of out over pin falls through zero
@@ -241,7 +419,7 @@ proc phase_zero {found} {
 }
 
 set standin [file join $case_root model_standin.svh]
-set sweep_args {+no_calibration +no_tones +sweep_first_code=6 +sweep_last_code=6
+set sweep_args {+no_calibration +no_tones +low_gain +sweep_first_code=6 +sweep_last_code=6
                 +sweep_start_hz=2.40e9 +sweep_stop_hz=2.48e9 +sweep_step_hz=10e6}
 set icarus [build_icarus standin $standin]
 set icarus_text ""
@@ -251,20 +429,37 @@ if {$icarus eq ""} {
     set icarus_text [run_image $icarus standin_sweep {*}$sweep_args]
     if {$icarus_text eq "" || [catch {::model::phasors $icarus_text} found]} {
         outcome 0 model_standin_centre "the stand-in sweep failed; see build/tests/model/standin_sweep.log"
+        outcome 0 model_standin_low_centre "the stand-in sweep failed; see build/tests/model/standin_sweep.log"
     } else {
-        set measured [phase_zero $found]
+        set measured [phase_zero [tagged $found sweep]]
         regexp -line {^centre_hz 6 (\S+)$} $icarus_text -> printed
         set error_pct [expr {($measured/$centre - 1.0)*100.0}]
         outcome [expr {abs($error_pct) < 0.1 && [close_to $printed $centre 1e-4]}] model_standin_centre \
             [format "phase zero at %.6g Hz, %.4f%% from %.6g Hz; centre_hz %.6g" \
                  $measured $error_pct $centre $printed]
 
-        set at_carrier [lsearch -inline -glob [lmap item $found {list [dict get $item freq] $item}] 2.44*]
+        set at_carrier [lsearch -inline -glob [lmap item [tagged $found sweep] {list [dict get $item freq] $item}] 2.44*]
         set entry [lindex $at_carrier 1]
-        set gain [::model::db20 [expr {[::model::cabs [dict get $entry out]]/[::model::cabs [dict get $entry pin]]}]]
+        set gain [::model::phasor_gain_db $entry]
         set expected [::model::db20 [expr {0.025*[::model::cabs [standin_tank 2.44e9]]}]]
         outcome [expr {abs($gain - $expected) < 0.05}] model_standin_gain \
             [format "%.4f dB at 2.44 GHz (%.4f)" $gain $expected]
+
+        # Low gain puts code 6 where code 7 is in high gain
+        set low_centre [expr {1.0/(2.0*$pi*sqrt(2e-9*2.176e-12))}]
+        set measured [phase_zero [tagged $found sweep_low]]
+        if {[catch {
+            set high [::model::centres $icarus_text centre_hz]
+            set low  [::model::centres $icarus_text centre_low_hz]
+        } message]} {
+            outcome 0 model_standin_low_centre "no centres: $message"
+        } else {
+            set error_pct [expr {($measured/$low_centre - 1.0)*100.0}]
+            outcome [expr {abs($error_pct) < 0.1 && [close_to [lindex $low 6] $low_centre 1e-4]
+                           && [close_to [lindex $low 6] [lindex $high 7] 1e-6]}] model_standin_low_centre \
+                [format "phase zero at %.6g Hz, %.4f%% from %.6g Hz; centre_low_hz %.6g, code 7 high %.6g" \
+                     $measured $error_pct $low_centre [lindex $low 6] [lindex $high 7]]
+        }
     }
 
     # Calibration: code 6 peaks nearest 2.44 GHz. A 1 V offset keeps code 0.
@@ -273,37 +468,98 @@ if {$icarus eq ""} {
     set offset_text [expr {$offset eq "" ? "" : [run_image $offset standin_offset +no_tones]}]
     if {[regexp -line {^cal_code = (\d+)$} $text -> code] && [regexp -line {^cal_time_ns = (\S+)$} $text -> took]
         && [regexp -line {^cal_code = (\d+)$} $offset_text -> offset_code]} {
-        outcome [expr {$code == 6 && abs($took - 1015) <= 20 && $offset_code == 0}] model_standin_calibration \
-            "code $code (6) after $took ns (1015), with 1 V comparator offset code $offset_code (0)"
+        outcome [expr {$code == 6 && abs($took - 1155) <= 20 && $offset_code == 0}] model_standin_calibration \
+            "code $code (6) after $took ns (1155), with 1 V comparator offset code $offset_code (0)"
     } else {
         outcome 0 model_standin_calibration "no calibration result; see build/tests/model/standin_cal.log"
     }
 
-    # Two tones of 20 mV each: the cube's products against the analytic ones
+    # Two tones of 20 mV each in both modes, the cube's products against the
+    # analytic ones, then the stage powered down
     set amplitude 0.02
-    set text [run_image $icarus standin_tones +no_calibration +code=6 +tone_amplitude=$amplitude]
-    if {$text eq "" || [catch {::model::phasors $text} found]} {
-        outcome 0 model_standin_iip3 "the stand-in tone run failed; see build/tests/model/standin_tones.log"
+    set text [run_image $icarus standin_tones +no_calibration +code=6 +tone_amplitude=$amplitude \
+                  +low_gain +power_down]
+    if {$text eq "" || [catch {::model::run_phasors $text {"" _low}} found]} {
+        foreach name {model_standin_iip3 model_standin_low_gain model_standin_low_iip3} {
+            outcome 0 $name "the stand-in tone run failed; see build/tests/model/standin_tones.log"
+        }
     } else {
-        set out [dict create]
-        foreach item $found {
-            if {[dict get $item tag] eq "twotone"} {
-                dict set out [format %.2f [expr {[dict get $item freq]/1e7}]] [dict get $item out]
+        foreach suffix {"" _low} mode {high low} gm {0.025 0.00625} g3 {-0.5 -0.125} {
+            set name [expr {$mode eq "high" ? "model_standin_iip3" : "model_standin_low_iip3"}]
+            set tones [dict get $found $suffix tones]
+            set expected [standin_iip3 $amplitude $gm $g3 $mode]
+            if {[catch {::model::iip3_dbm $amplitude \
+                            [::model::tone_out $tones 2.43e9] [::model::tone_out $tones 2.45e9] \
+                            [::model::tone_out $tones 2.41e9] [::model::tone_out $tones 2.47e9]} measured]} {
+                outcome 0 $name "no IIP3: $measured"
+            } else {
+                outcome [expr {abs($measured - $expected) < 0.1}] $name [format "%.3f dBm (%.3f)" $measured $expected]
             }
         }
-        set v1 [::model::cabs [::model::cscale [standin_input 2.43e9] $amplitude]]
-        set v2 [::model::cabs [::model::cscale [standin_input 2.45e9] $amplitude]]
-        set expected [::model::iip3_dbm $amplitude \
-            [list [expr {[::model::cabs [standin_tank 2.43e9]]*$v1*abs(-0.025 - 0.5*(0.75*$v1*$v1 + 1.5*$v2*$v2))}] 0] \
-            [list [expr {[::model::cabs [standin_tank 2.45e9]]*$v2*abs(-0.025 - 0.5*(0.75*$v2*$v2 + 1.5*$v1*$v1))}] 0] \
-            [list [expr {[::model::cabs [standin_tank 2.41e9]]*0.375*$v1*$v1*$v2}] 0] \
-            [list [expr {[::model::cabs [standin_tank 2.47e9]]*0.375*$v2*$v2*$v1}] 0]]
-        if {[catch {::model::iip3_dbm $amplitude [dict get $out 243.00] [dict get $out 245.00] \
-                        [dict get $out 241.00] [dict get $out 247.00]} measured]} {
-            outcome 0 model_standin_iip3 "no IIP3: $measured"
-        } else {
-            outcome [expr {abs($measured - $expected) < 0.1}] model_standin_iip3 \
-                [format "%.3f dBm (%.3f)" $measured $expected]
+
+        set gain [::model::phasor_gain_db [dict get $found _low gain]]
+        set expected [::model::db20 [expr {0.00625*[::model::cabs [standin_tank 2.44e9 0.0 low]]}]]
+        set step [expr {[::model::phasor_gain_db [dict get $found "" gain]] - $gain}]
+        outcome [expr {abs($gain - $expected) < 0.05}] model_standin_low_gain \
+            [format "%.4f dB at 2.44 GHz (%.4f), %.3f dB under high gain" $gain $expected $step]
+    }
+
+    # Powered down the stage passes nothing, and the pin loses the stage's
+    # 25 mS
+    set off [expr {$text eq "" ? {} : [tagged [::model::phasors $text] gain_off]}]
+    if {[llength $off] != 1} {
+        outcome 0 model_standin_power_down "no gain_off phasor; see build/tests/model/standin_tones.log"
+    } else {
+        set entry [lindex $off 0]
+        set pin [::model::cabs [dict get $entry pin]]
+        set ratio [expr {[::model::cabs [dict get $entry out]]/$pin}]
+        set expected [expr {1e-3*[::model::cabs [standin_input 2.44e9 0.0]]}]
+        outcome [expr {$ratio < 1e-6 && [close_to $pin $expected 0.01]}] model_standin_power_down \
+            [format "out over pin %.3g (0), pin %.4f mV (%.4f)" $ratio [expr {$pin*1e3}] [expr {$expected*1e3}]]
+    }
+}
+
+# The stage fitted above, written as the fit writes it, gives the gain of
+# its own y21 and y22 on the stand-in tank of code 6 in each mode
+proc fitted_gain {mode} {
+    global pi stage_values
+    set w [expr {2.0*$pi*2.44e9}]
+    set y21 [stage_expected $mode y21]
+    set tank [list [expr {1.0/300 + [dict get $stage_values g22_$mode]}] \
+                  [expr {$w*(2.13e-12 + [dict get $stage_values c22_$mode]) - 1.0/($w*2e-9)}]]
+    ::model::db20 [expr {[::model::cabs $y21]/[::model::cabs $tank]}]
+}
+
+if {$stage eq ""} {
+    foreach mode {high low} {
+        outcome 0 model_fit_gain_$mode "no stage fit to write"
+    }
+} else {
+    set text [::model::read_text $standin]
+    set written 0
+    foreach mode {high low} infix {"" _LOW} {
+        foreach y {y11 y21 y22} {
+            foreach part {re im} index {0 1} {
+                set name [string toupper $y]${infix}_[string toupper $part]_S
+                incr written [regsub -line "^localparam real $name\\s.*\$" $text \
+                                  [::model::svh_real $name [lindex [dict get $stage $mode $y] $index]] text]
+            }
+        }
+    }
+    set params [file join $build_root standin_fitted.svh]
+    ::model::write_text $params $text
+    set fitted [expr {$written == 12 ? [build_icarus standin_fitted $params] : ""}]
+    set text [expr {$fitted eq "" ? "" : [run_image $fitted standin_fitted +no_calibration +code=6 +low_gain]}]
+    if {$text eq "" || [catch {::model::run_phasors $text {"" _low}} found]} {
+        foreach mode {high low} {
+            outcome 0 model_fit_gain_$mode "$written of 12 values written, no model run; see build/tests/model/standin_fitted.log"
+        }
+    } else {
+        foreach mode {high low} suffix {"" _low} {
+            set gain [::model::phasor_gain_db [dict get $found $suffix gain]]
+            set expected [fitted_gain $mode]
+            outcome [expr {abs($gain - $expected) < 0.05}] model_fit_gain_$mode \
+                [format "%.4f dB at 2.44 GHz (%.4f)" $gain $expected]
         }
     }
 }
@@ -318,7 +574,7 @@ if {[regexp -line {^centre_hz 6 (\S+)$} $text -> printed]} {
     outcome 0 model_tank_shift "no centre_hz from the shifted stand-in; see build/tests/model/standin_shift.log"
 }
 
-# Verilator gives the same sweep as Icarus
+# Verilator gives the same sweep as Icarus, in both modes
 set dir [file join $build_root verilator]
 file mkdir $dir
 file copy -force $standin [file join $dir dulna_params.svh]
@@ -338,7 +594,7 @@ if {[catch {exec verilator --binary --timing -j 2 --top-module dulna_model_tb +i
             incr count
         }
     }
-    outcome [expr {$count == 9 && $worst < 1e-9}] model_verilator \
+    outcome [expr {$count == 18 && $worst < 1e-9}] model_verilator \
         [format "%d output phasors, largest relative difference %.2g" $count $worst]
 }
 
@@ -349,6 +605,10 @@ if {[catch {exec verilator --binary --timing -j 2 --top-module dulna_model_tb +i
 set broken [build_icarus params_missing [file join $case_root model_params_missing.svh]]
 outcome [expr {$broken eq ""}] model_params_missing \
     [expr {$broken eq "" ? "iverilog refused the values without G3_S_PER_V2" : "the model built without G3_S_PER_V2"}]
+
+set broken [build_icarus params_no_low [file join $case_root model_params_no_low.svh]]
+outcome [expr {$broken eq ""}] model_params_no_low \
+    [expr {$broken eq "" ? "iverilog refused the values without Y21_LOW_RE_S" : "the model built without Y21_LOW_RE_S"}]
 
 set status [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_HEADER tclsh [file join $root model fit.tcl] 2>@1} text]
 outcome [expr {$status && [string match "*error: SIGNOFF_DIR is not set*" $text]}] model_fit_no_signoff \
