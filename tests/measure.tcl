@@ -107,16 +107,26 @@ proc couple_impedance {f} {
 # ============================================================================
 # Switched tank stand-in
 # ============================================================================
+# In low gain the stand-in scales its transconductance by low_gm_ratio, adds
+# low_c to the tank and low_shunt_r across the input (none when 0).
 
 proc tank_params {code centre step args} {
     global pi
     set p [dict create \
-        input_r     50      input_l     0       input_gm    20e-3 \
-        tank_r      250     tank_l      2e-9    tank_step   $step \
-        above_level 0       vbn_share   0.07    iref_share  0.03]
+        input_r     50      input_l     0       input_gm     20e-3 \
+        tank_r      250     tank_l      2e-9    tank_step    $step \
+        above_level 0       vbn_share   0.07    iref_share   0.03 \
+        low_c       0       low_shunt_r 0       low_gm_ratio 0.25]
     set p [dict merge $p $args]
     set total [expr {1.0/((2*$pi*$centre)**2*[dict get $p tank_l])}]
     dict set p tank_c0 [expr {$total - $code*$step}]
+    return $p
+}
+
+# The stand-in in low gain, as a tank of its own
+proc tank_low {p} {
+    dict set p input_gm [expr {[dict get $p input_gm]*[dict get $p low_gm_ratio]}]
+    dict set p tank_c0  [expr {[dict get $p tank_c0] + [dict get $p low_c]}]
     return $p
 }
 
@@ -151,35 +161,48 @@ proc tank_best_code {p f} {
     return $best
 }
 
+# Input impedance, with the low-gain shunt if asked for
+proc tank_input_impedance {p f low} {
+    global pi
+    set z [cnew [dict get $p input_r] [expr {2*$pi*$f*[dict get $p input_l]}]]
+    set shunt [dict get $p low_shunt_r]
+    if {$low && $shunt > 0} {
+        set z [cdiv [cmul $z [creal_of $shunt]] [cadd $z [creal_of $shunt]]]
+    }
+    return $z
+}
+
 # ============================================================================
 # Expected figures
 # ============================================================================
 # Each item: figure expected tolerance ?expression?. A tolerance ending in %
 # is relative to the expected value.
 
+# Both gain modes at the code found in high gain
 proc expect_ac {p} {
     global carrier
-    set code [tank_best_code $p $carrier]
-    set fc   [tank_centre $p $code]
-    set fc0  [tank_centre $p 0]
-    set fc15 [tank_centre $p 15]
+    set code     [tank_best_code $p $carrier]
+    set low      [tank_low $p]
+    set gain     [tank_gain_db $p $carrier $code]
+    set gain_low [tank_gain_db $low $carrier $code]
+    set fc       [tank_centre $p $code]
+    set fc_low   [tank_centre $low $code]
     list \
-        [list code          $code                                 0] \
-        [list gain_db       [tank_gain_db $p $carrier $code]     0.02] \
-        [list fc_ghz        [expr {$fc/1e9}]                      0.1%] \
-        [list fc0_ghz       [expr {$fc0/1e9}]                     0.1%] \
-        [list fc15_ghz      [expr {$fc15/1e9}]                    0.1%] \
-        [list tune_up_pct   [expr {($fc0/$carrier - 1)*100}]      0.1] \
-        [list tune_down_pct [expr {(1 - $fc15/$carrier)*100}]     0.1] \
-        [list vbn_residual  [dict get $p vbn_share]               1%] \
-        [list iref_residual [dict get $p iref_share]              1%]
+        [list code             $code                              0] \
+        [list gain_db          $gain                              0.02] \
+        [list fc_ghz           [expr {$fc/1e9}]                   0.1%] \
+        [list vbn_residual     [dict get $p vbn_share]            1%] \
+        [list iref_residual    [dict get $p iref_share]           1%] \
+        [list gain_low_db      $gain_low                          0.02] \
+        [list fc_low_ghz       [expr {$fc_low/1e9}]               0.1%] \
+        [list gain_step_db     [expr {$gain - $gain_low}]         0.02] \
+        [list centre_shift_pct [expr {abs($fc_low/$fc - 1)*100}]  0.1]
 }
 
 # Band edges and the peak, if it lies in the band
-proc expect_ripple {p} {
-    global carrier band_low band_high
-    set code [tank_best_code $p $carrier]
-    set fc   [tank_centre $p $code]
+proc band_ripple {p code} {
+    global band_low band_high
+    set fc [tank_centre $p $code]
     set points [list $band_low $band_high]
     if {$fc > $band_low && $fc < $band_high} {
         lappend points $fc
@@ -188,28 +211,53 @@ proc expect_ripple {p} {
     foreach f $points {
         lappend gains [tank_gain_db $p $f $code]
     }
-    set ripple [expr {[tcl::mathfunc::max {*}$gains] - [tcl::mathfunc::min {*}$gains]}]
-    list [list ripple_db $ripple 0.02]
+    expr {[tcl::mathfunc::max {*}$gains] - [tcl::mathfunc::min {*}$gains]}
+}
+
+proc expect_ripple {p} {
+    global carrier
+    set code [tank_best_code $p $carrier]
+    list \
+        [list ripple_db     [band_ripple $p $code]             0.02] \
+        [list ripple_low_db [band_ripple [tank_low $p] $code]  0.02]
+}
+
+# Centres of the end codes
+proc expect_tune {p} {
+    global carrier
+    set fc0  [tank_centre $p 0]
+    set fc15 [tank_centre $p 15]
+    list \
+        [list fc0_ghz       [expr {$fc0/1e9}]                  0.1%] \
+        [list fc15_ghz      [expr {$fc15/1e9}]                 0.1%] \
+        [list tune_up_pct   [expr {($fc0/$carrier - 1)*100}]   0.1] \
+        [list tune_down_pct [expr {(1 - $fc15/$carrier)*100}]  0.1]
 }
 
 # Worst reflection over the deck's 85 points, at the port behind 50 ohm
-proc expect_s11 {p} {
-    global pi z0 carrier band_low band_high
+proc worst_s11 {p low} {
+    global z0 band_low band_high
     set worst -1e9
     for {set i 0} {$i < 85} {incr i} {
         set f [expr {$band_low + $i*($band_high - $band_low)/84.0}]
-        set zin [cnew [dict get $p input_r] [expr {2*$pi*$f*[dict get $p input_l]}]]
-        set z [cadd $zin [couple_impedance $f]]
+        set z [cadd [tank_input_impedance $p $f $low] [couple_impedance $f]]
         set gamma [cdiv [csub $z [creal_of $z0]] [cadd $z [creal_of $z0]]]
         set worst [expr {max($worst, [db20 [cmag $gamma]])}]
     }
+    return $worst
+}
+
+proc expect_s11 {p} {
+    global carrier
     list \
-        [list code   [tank_best_code $p $carrier] 0] \
-        [list s11_db $worst                       0.02]
+        [list code       [tank_best_code $p $carrier] 0] \
+        [list s11_db     [worst_s11 $p 0]             0.02] \
+        [list s11_low_db [worst_s11 $p 1]             0.02]
 }
 
 # Source at 290 K; coupling resistance and the input resistor at the circuit
-# temperature, the latter seen through the source and coupling impedance
+# temperature, the latter seen through the source and coupling impedance. In
+# low gain the stand-in adds the current noise of low_noise_r at the input.
 proc expect_noise {p} {
     global carrier kelvin t_source z0 couple_r
     set rin   [dict get $p input_r]
@@ -219,30 +267,40 @@ proc expect_noise {p} {
     if {[dict get $p input_noisy]} {
         set f [expr {$f + $ratio*[cmag $zs]**2/($rin*$z0)}]
     }
-    list [list nf_db [expr {10*log10($f)}] 0.02]
+    set f_low [expr {$f + $ratio*[cmag $zs]**2/([dict get $p low_noise_r]*$z0)}]
+    list \
+        [list nf_db     [expr {10*log10($f)}]      0.02] \
+        [list nf_low_db [expr {10*log10($f_low)}]  0.02]
 }
 
-proc twoport_admittance {p code} {
+# In low gain the transconductance is scaled and the shunt follows its own sense
+proc twoport_admittance {p code low} {
     global mixer_r
     set g1  [expr {1.0/[dict get $p port1_r]}]
     set g2  [expr {1.0/[dict get $p port2_r] + 1.0/$mixer_r}]
     set gf  [expr {1.0/[dict get $p feedback_r]}]
     set gm  [dict get $p forward_gm]
+    set sense [dict get $p shunt_sense]
+    if {$low} {
+        set gm [expr {$gm*[dict get $p low_gm_ratio]}]
+        set sense [dict get $p low_shunt_sense]
+    }
     set bit3 [expr {$code >= 8}]
-    if {[dict get $p shunt_sense] > 0 ? $bit3 : !$bit3} {
+    if {$sense > 0 ? $bit3 : !$bit3} {
         set g2 [expr {$g2 + 1.0/[dict get $p shunt_r]}]
     }
     list [list [creal_of [expr {$g1 + $gf}]] [creal_of [expr {-$gf}]]] \
          [list [creal_of [expr {$gm - $gf}]] [creal_of [expr {$g2 + $gf}]]]
 }
 
-# Ports at p1 (before the coupling capacitor) and at out, S in 50 ohm
-proc expect_stab {p} {
+# Ports at p1 (before the coupling capacitor) and at out, S in 50 ohm.
+# Returns the least K and mu over the codes and frequencies.
+proc stab_worst {p low} {
     global z0
     set k_min  1e9
     set mu_min 1e9
     for {set code 0} {$code < 16} {incr code} {
-        set z_dut [mat_inverse [twoport_admittance $p $code]]
+        set z_dut [mat_inverse [twoport_admittance $p $code $low]]
         for {set i 0} {$i <= 100} {incr i} {
             set f [expr {1e8*10**($i/50.0)}]
             set z $z_dut
@@ -263,15 +321,27 @@ proc expect_stab {p} {
             set mu_min [expr {min($mu_min, $mu)}]
         }
     }
-    list [list k_min $k_min 1%] [list mu_min $mu_min 1%]
+    list $k_min $mu_min
+}
+
+proc expect_stab {p} {
+    lassign [stab_worst $p 0] k_min mu_min
+    lassign [stab_worst $p 1] k_min_low mu_min_low
+    list \
+        [list k_min      $k_min      1%] \
+        [list mu_min     $mu_min     1%] \
+        [list k_min_low  $k_min_low  1%] \
+        [list mu_min_low $mu_min_low 1%]
 }
 
 # The bench judges M1 against 43 times the reference (its effective ratio)
 # and against 50 (its finger ratio). The fixture's reference is 50 uA through
-# a 1:1 PMOS mirror.
+# a 1:1 PMOS mirror. In low gain the stand-in copies low_mirror_gain times
+# the reference and its cascode node is low_head_v above rfin.
 proc expect_bias {p} {
     global vdd
     set gain [dict get $p mirror_gain]
+    set low  [dict get $p low_mirror_gain]
     set load [dict get $p iref_r]
     list \
         [list mirror_error_pct       [expr {($gain/43.0 - 1)*100}]  0.05] \
@@ -280,22 +350,31 @@ proc expect_bias {p} {
         [list i_ref_ua               50.0                           5%] \
         [list iref_law               0     5e-4  "\$v_iref - $load*\$i_ref_ua*1e-6"] \
         [list supply_sum             $vdd  1e-4  {$v_iref + $v_ref_source}] \
-        [list id_m1_law              0     1e-3  "\$id_m1_ma - $gain*\$i_ref_ua/1000"]
+        [list id_m1_law              0     1e-3  "\$id_m1_ma - $gain*\$i_ref_ua/1000"] \
+        [list vds_m1_low             [dict get $p low_head_v]       1e-4] \
+        [list id_m1_low_law          0     1e-3  "\$id_m1_low_ma - $low*\$i_ref_ua/1000"]
 }
 
 # The transient gain carries the trapezoidal rule's frequency warping at the
 # bench's 14 ps step (about 0.4%), worth about 0.15 dB on a code 1% off centre.
+# Enable (30.05 ns) passes two synchroniser stages, the settle phase starts
+# at the 85 ns edge and lasts 7 cycles, then 16 slots of 3 cycles at 50 MHz:
+# done rises at the 1185 ns edge plus the drivers' delay, 1155.3 ns after
+# enable.
 proc expect_cal {p final} {
     global carrier
-    set fc [tank_centre $p $final]
-    set f7 [tank_centre $p 7]
+    set fc   [tank_centre $p $final]
+    set f7   [tank_centre $p 7]
+    set best [tank_best_code $p $carrier]
     list \
         [list code         $final                                    0] \
-        [list cal_time_ns  1015.3                                    1] \
+        [list cal_time_ns  1155.3                                    1] \
         [list gain_db      [tank_gain_db $p $carrier $final]         0.3] \
         [list fc_ghz       [expr {$fc/1e9}]                          0.1%] \
         [list fc_error_pct [expr {abs($fc/$carrier - 1)*100}]        0.1] \
-        [list spread_pct   [expr {abs($f7/$carrier - 1)*100}]        0.1]
+        [list spread_pct   [expr {abs($f7/$carrier - 1)*100}]        0.1] \
+        [list best_code    $best                                     0] \
+        [list code_offset  [expr {$final - $best}]                   0]
 }
 
 # ============================================================================
@@ -328,11 +407,13 @@ proc script_case {name command exit_status stdout_pattern args} {
 }
 
 # ----------------------------------------------------------------------------
-# ac: best code, gain, centres and ripple
+# ac: best code, gain, centre and ripple in both gain modes
 # ----------------------------------------------------------------------------
+# Code 5 keeps its centre in low gain; code 11 moves it by about 0.9% and
+# has another gain step.
 
 set ac5  [tank_params 5  $carrier 60e-15]
-set ac11 [tank_params 11 $carrier 60e-15]
+set ac11 [tank_params 11 $carrier 60e-15 low_c 40e-15 low_gm_ratio 0.3 low_shunt_r 100]
 spice_run  ac_code5  ac standin_tank.spice $ac5
 spice_run  ac_code11 ac standin_tank.spice $ac11
 spice_case ac_code5         ac_code5  [expect_ac $ac5]
@@ -349,6 +430,11 @@ spice_run  ac_missing_figure ac standin_tank.spice $ac5 \
 spice_case ac_missing_figure ac_missing_figure [expect_ac $ac5] \
     fails 1 reason {^fc_ghz missing}
 
+spice_run  ac_missing_low_figure ac standin_tank.spice $ac11 \
+    edits [list {^echo "gain_step_db = } {}]
+spice_case ac_missing_low_figure ac_missing_low_figure [expect_ac $ac11] \
+    fails 1 reason {^gain_step_db missing}
+
 spice_run  ac_garbled_standin ac standin_garbled.spice {}
 spice_case ac_garbled_standin ac_garbled_standin [expect_ac $ac5] \
     fails 1 reason {ngspice}
@@ -359,71 +445,126 @@ spice_case s11_garbled_number s11_garbled_number \
     [expect_s11 [tank_params 5 $carrier 60e-15]] fails 1 reason {^code unreadable}
 
 # ----------------------------------------------------------------------------
-# s11: worst point at either band edge
+# tune: centres of the end codes, the lower one past the carrier in tune_b
 # ----------------------------------------------------------------------------
 
-foreach {name code input_r input_l} {
-    s11_100ohm    9   100  0
-    s11_series_l  5   50   3e-9
-    s11_matched   11  50   0
+set tune_a [tank_params 5  $carrier 60e-15]
+set tune_b [tank_params 15 [expr {1.03*$carrier}] 40e-15]
+spice_run  tune_a tune standin_tank.spice $tune_a
+spice_run  tune_b tune standin_tank.spice $tune_b
+spice_case tune_a tune_a [expect_tune $tune_a]
+spice_case tune_b tune_b [expect_tune $tune_b]
+
+spice_run  tune_missing_figure tune standin_tank.spice $tune_a \
+    edits [list {^echo "tune_up_pct = } {}]
+spice_case tune_missing_figure tune_missing_figure [expect_tune $tune_a] \
+    fails 1 reason {^tune_up_pct missing}
+
+spice_run  tune_garbled_standin tune standin_garbled.spice {}
+spice_case tune_garbled_standin tune_garbled_standin [expect_tune $tune_a] \
+    fails 1 reason {ngspice}
+
+# ----------------------------------------------------------------------------
+# s11: worst point at either band edge, low gain with its own input shunt
+# ----------------------------------------------------------------------------
+
+foreach {name code input_r input_l low_shunt_r} {
+    s11_100ohm    9   100  0     100
+    s11_series_l  5   50   3e-9  200
+    s11_matched   11  50   0     50
 } {
-    set p [tank_params $code $carrier 60e-15 input_r $input_r input_l $input_l]
+    set p [tank_params $code $carrier 60e-15 input_r $input_r input_l $input_l \
+               low_shunt_r $low_shunt_r]
     spice_run  $name s11 standin_tank.spice $p
     spice_case $name $name [expect_s11 $p]
 }
+
+set p [tank_params 9 $carrier 60e-15 input_r 100 low_shunt_r 100]
+spice_run  s11_missing_low_figure s11 standin_tank.spice $p \
+    edits [list {^echo "s11_low_db = } {}]
+spice_case s11_missing_low_figure s11_missing_low_figure [expect_s11 $p] \
+    fails 1 reason {^s11_low_db missing}
 
 # ----------------------------------------------------------------------------
 # noise: source at 290 K against a resistor at 300.15 K
 # ----------------------------------------------------------------------------
 
-foreach {name noisy} {noise_noisy 1 noise_noiseless 0} {
-    set p [dict create input_r 50 input_noisy $noisy output_gain 2]
+foreach {name noisy low_noise_r} {noise_noisy 1 100 noise_noiseless 0 200} {
+    set p [dict create input_r 50 input_noisy $noisy output_gain 2 low_noise_r $low_noise_r]
     spice_run  $name noise standin_noise.spice $p
     spice_case $name $name [expect_noise $p]
 }
 
+set p [dict create input_r 50 input_noisy 1 output_gain 2 low_noise_r 100]
+spice_run  noise_garbled_low_number noise standin_noise.spice $p \
+    edits [list {^echo "nf_low_db = \$&nf_low"} {echo "nf_low_db = $\&nf_low dB"}]
+spice_case noise_garbled_low_number noise_garbled_low_number [expect_noise $p] \
+    fails 1 reason {^nf_low_db unreadable}
+
 # ----------------------------------------------------------------------------
 # stab: worst code low in one case, high in the other
 # ----------------------------------------------------------------------------
-
 # The second network is five times lower in impedance, so that the mixer's
 # gate capacitance, absent from the expected values, moves mu by well under 1%
-# at 10 GHz.
+# at 10 GHz. Low gain has 0.3 of the transconductance and the shunt on the
+# other half of the codes, so its worst code is on the other side.
+
 foreach {name sense scale feedback} {stab_worst_low 1 1 500 stab_worst_high -1 5 400} {
     set p [dict create port1_r [expr {50.0/$scale}] port2_r [expr {100.0/$scale}] \
                        feedback_r [expr {double($feedback)/$scale}] \
                        forward_gm [expr {0.1*$scale}] \
-                       shunt_r [expr {200.0/$scale}] shunt_sense $sense]
+                       shunt_r [expr {200.0/$scale}] shunt_sense $sense \
+                       low_gm_ratio 0.3 low_shunt_sense [expr {-$sense}]]
     spice_run  $name stab standin_twoport.spice $p
     spice_case $name $name [expect_stab $p]
 }
 
+spice_run  stab_garbled_standin stab standin_garbled.spice {}
+spice_case stab_garbled_standin stab_garbled_standin [expect_stab $p] \
+    fails 1 reason {ngspice}
+
 # ----------------------------------------------------------------------------
-# bias: mirror error of either sign
+# bias: mirror error of either sign, low gain the other way
 # ----------------------------------------------------------------------------
 
-foreach {name ratio} {bias_plus5 1.05 bias_minus5 0.95} {
-    set p [dict create iref_r 10e3 mirror_gain [expr {43*$ratio}] choke_r 15.33 head_v 0.2]
+foreach {name ratio low_ratio low_head_v} {bias_plus5 1.05 0.97 0.23 bias_minus5 0.95 1.02 0.17} {
+    set p [dict create iref_r 10e3 mirror_gain [expr {43*$ratio}] choke_r 15.33 head_v 0.2 \
+                       low_mirror_gain [expr {43*$low_ratio}] low_head_v $low_head_v]
     spice_run  $name bias standin_mirror.spice $p
     spice_case $name $name [expect_bias $p]
 }
 
+spice_run  bias_missing_low_figure bias standin_mirror.spice $p \
+    edits [list {^echo "vds_m1_low = } {}]
+spice_case bias_missing_low_figure bias_missing_low_figure [expect_bias $p] \
+    fails 1 reason {^vds_m1_low missing}
+
 # ----------------------------------------------------------------------------
-# power: a 1 mA load on top of the fixture's own share
+# power: 1 mA of load in high gain and 2 mA in low gain, on top of the
+# fixture's own share
 # ----------------------------------------------------------------------------
 
-spice_run  power_open power standin_supply.spice {supply_r 0}
-spice_run  power_load power standin_supply.spice {supply_r 1200}
+spice_run  power_open power standin_supply.spice {supply_r 0 low_supply_r 0}
+spice_run  power_load power standin_supply.spice {supply_r 1200 low_supply_r 600}
 
 # Open stand-in: the reference's 50 uA leg at 1.2 V and the idle logic
 spice_case power_open power_open \
-    [list [list power_mw 0.061 0.002]]
+    [list [list power_mw 0.061 0.002] [list power_low_mw 0.061 0.002]]
 spice_case power_step {power_open power_load} \
-    [list [list power_step 1.2 1% {${power_load.power_mw} - ${power_open.power_mw}}]]
+    [list [list power_step     1.2 1% {${power_load.power_mw} - ${power_open.power_mw}}] \
+          [list power_low_step 2.4 1% {${power_load.power_low_mw} - ${power_open.power_low_mw}}]]
+
+spice_run  power_missing_low_figure power standin_supply.spice {supply_r 1200 low_supply_r 600} \
+    edits [list {^echo "power_low_mw = } {}]
+spice_case power_missing_low_figure power_missing_low_figure \
+    [list [list power_mw 1.261 0.002] [list power_low_mw 2.461 0.002]] \
+    fails 1 reason {^power_low_mw missing}
 
 # ----------------------------------------------------------------------------
 # cal: every code kept, or code 0 alone
 # ----------------------------------------------------------------------------
+# The code with most gain is 14 in the first case and 1 in the second, so
+# the offset is +1 and -1.
 
 set cal_high [tank_params 15 [expr {0.99*$carrier}] 40e-15 above_level $vdd]
 set cal_low  [tank_params 0  [expr {1.01*$carrier}] 50e-15 above_level 0]
@@ -434,6 +575,232 @@ spice_case cal_above_high cal_above_high [expect_cal $cal_high 15]
 spice_case cal_above_low  cal_above_low  [expect_cal $cal_low 0]
 
 spice_case cal_cpu_seconds cal_above_high [list [list cpu_ratio 1 0.5 {$cpu_s/$wall_s}]]
+
+# ----------------------------------------------------------------------------
+# compress: cubic transfer, the 1 dB point near either step
+# ----------------------------------------------------------------------------
+# The bench's steps of available power, the reference first. The stand-in's
+# rfin is its input resistor behind the 50 ohm source and the coupling
+# capacitor. The expected points follow the bench's interpolation in dB
+# between the first step past 1 dB and the one before it.
+
+set compress_levels {-30}
+for {set level -16} {$level <= 10} {incr level} {
+    lappend compress_levels $level
+}
+
+# Gain from the open source to out at each step
+proc compress_gains {p low} {
+    global carrier compress_levels z0
+    set rin [dict get $p input_r]
+    set z   [cadd [creal_of [expr {$rin + $z0}]] [couple_impedance $carrier]]
+    set h   [cmag [cdiv [creal_of $rin] $z]]
+    set prefix [expr {$low ? "low_" : ""}]
+    set gain1 [dict get $p ${prefix}gain1]
+    set gain3 [dict get $p ${prefix}gain3]
+    set gains {}
+    foreach level $compress_levels {
+        set a [expr {$h*sqrt(0.4*10**($level/10.0))}]
+        lappend gains [db20 [expr {abs($h*($gain1 + 0.75*$gain3*$a**2))}]]
+    }
+    return $gains
+}
+
+proc compress_point {gains} {
+    global compress_levels
+    set reference [lindex $gains 0]
+    for {set k 2} {$k < [llength $gains]} {incr k} {
+        if {[lindex $gains $k] - $reference < -1} {
+            set above [expr {[lindex $gains $k-1] - $reference + 1}]
+            set below [expr {[lindex $gains $k] - $reference + 1}]
+            return [expr {[lindex $compress_levels $k-1] + $above/($above - $below)}]
+        }
+    }
+    error "no 1 dB point in the expected gains"
+}
+
+proc expect_compress {p} {
+    set high      [compress_gains $p 0]
+    set low       [compress_gains $p 1]
+    set point     [compress_point $high]
+    set point_low [compress_point $low]
+    list \
+        [list code              [dict get $p peak_code]          0] \
+        [list gain_small_db     [lindex $high 0]                 0.02] \
+        [list gain_small_low_db [lindex $low 0]                  0.02] \
+        [list p1db_dbm          $point                           0.05] \
+        [list p1db_low_dbm      $point_low                       0.05] \
+        [list p1db_margin_db    [expr {$point_low - $point}]     0.05]
+}
+
+# High gain: the point at -8.8 dBm, a fifth of a step above -9 dBm. Low
+# gain: at +2.75 dBm, three quarters of a step above +2 dBm.
+set compress_a [dict create input_r 50 gain1 4 gain3 -44 low_gain1 1 low_gain3 -0.77 peak_code 4]
+spice_run  compress_a compress standin_compress.spice $compress_a
+spice_case compress_a compress_a [expect_compress $compress_a]
+
+# A linear stand-in never compresses; its gain keeps out under the clip
+set compress_linear [dict merge $compress_a {gain1 0.8 gain3 0}]
+spice_run  compress_linear compress standin_compress.spice $compress_linear
+spice_case compress_linear compress_linear [expect_compress $compress_a] \
+    fails 1 reason {no 1 dB compression}
+
+spice_run  compress_garbled_standin compress standin_garbled.spice {}
+spice_case compress_garbled_standin compress_garbled_standin [expect_compress $compress_a] \
+    fails 1 reason {ngspice}
+
+# ----------------------------------------------------------------------------
+# modes: gain settling after each change, iref dip against rise
+# ----------------------------------------------------------------------------
+
+# The bench's times; its edges pass a kit buffer, about 0.1 ns late
+set modes_times [dict create to_low 100.1e-9 to_high 300.1e-9 sleep 500.1e-9 wake 560.1e-9]
+
+# Level after a first-order move from start towards target from t0
+proc first_order {start target t0 tau t} {
+    if {$t <= $t0} {
+        return $start
+    }
+    expr {$target + ($start - $target)*exp(-($t - $t0)/$tau)}
+}
+
+# Stand-in gain at time t: the mode level times the awake level
+proc modes_gain {p t} {
+    global modes_times
+    dict with modes_times {}
+    set high [dict get $p mode_gain_high]
+    set low  [dict get $p mode_gain_low]
+    set tau  [dict get $p mode_tau]
+    if {$t < $to_high} {
+        set mode [first_order $high $low $to_low $tau $t]
+    } else {
+        set mode [first_order [first_order $high $low $to_low $tau $to_high] $high $to_high $tau $t]
+    }
+    set tau [dict get $p awake_tau]
+    if {$t < $wake} {
+        set awake [first_order 1.0 0.0 $sleep $tau $t]
+    } else {
+        set awake [first_order [first_order 1.0 0.0 $sleep $tau $wake] 1.0 $wake $tau $t]
+    }
+    expr {$mode*$awake}
+}
+
+# Gain over the 12 whole cycles that end at till, Simpson's rule
+proc modes_window_db {p till} {
+    global carrier
+    set window [expr {12/$carrier}]
+    set from   [expr {$till - $window}]
+    set steps  240
+    set sum 0.0
+    for {set i 0} {$i <= $steps} {incr i} {
+        set weight [expr {$i == 0 || $i == $steps ? 1 : ($i % 2 ? 4 : 2)}]
+        set sum [expr {$sum + $weight*[modes_gain $p [expr {$from + $i*$window/$steps}]]}]
+    }
+    db20 [expr {$sum/(3.0*$steps)}]
+}
+
+# Stand-in iref at time t: bumps of 1 and 3 ns and of 10 and 30 ns after
+# each edge of gain_low, split by sign
+proc modes_iref {p t} {
+    global modes_times
+    dict with modes_times {}
+    foreach tau {1e-9 3e-9 10e-9 30e-9} {
+        set level($tau) [expr {[first_order 0.0 1.0 $to_low $tau $t] \
+                               - [first_order 0.0 1.0 $to_high $tau $t]}]
+    }
+    set fast [expr {$level(1e-9) - $level(3e-9)}]
+    set slow [expr {$level(10e-9) - $level(30e-9)}]
+    expr {[dict get $p iref_start] \
+          - [dict get $p iref_low_dip]*max($fast, 0) \
+          + [dict get $p iref_high_rise]*max(-$fast, 0) \
+          + [dict get $p iref_low_rise]*max($slow, 0) \
+          - [dict get $p iref_high_dip]*max(-$slow, 0)}
+}
+
+# Larger of the dip and the rise from the level 1 ns before the change, in mV
+proc modes_iref_move {p change till} {
+    set start [modes_iref $p [expr {$change - 1e-9}]]
+    set lowest $start
+    set highest $start
+    for {set t $change} {$t <= $till} {set t [expr {$t + 10e-12}]} {
+        set v [modes_iref $p $t]
+        set lowest  [expr {min($lowest, $v)}]
+        set highest [expr {max($highest, $v)}]
+    }
+    expr {max($start - $lowest, $highest - $start)*1000}
+}
+
+proc expect_modes {p} {
+    global modes_times
+    dict with modes_times {}
+    set low_settled  [modes_window_db $p 300e-9]
+    set low_early    [modes_window_db $p 200e-9]
+    set high_settled [modes_window_db $p 500e-9]
+    set high_early   [modes_window_db $p 400e-9]
+    set awake        [modes_window_db $p 1560e-9]
+    list \
+        [list code               [dict get $p peak_code]                      0] \
+        [list gain_high_db       $high_settled                                0.01] \
+        [list gain_low_db        $low_settled                                 0.01] \
+        [list mode_low_error_db  [expr {abs($low_early - $low_settled)}]     0.01] \
+        [list mode_high_error_db [expr {abs($high_early - $high_settled)}]   0.01] \
+        [list wake_error_db      [expr {abs($awake - $high_settled)}]        0.01] \
+        [list iref_low_mv        [modes_iref_move $p $to_low $to_high]        2%] \
+        [list iref_high_mv       [modes_iref_move $p $to_high $sleep]         2%]
+}
+
+# After the rise of gain_low the dip is the larger in modes_a and the rise
+# in modes_b, after its fall the other way round.
+set modes_a [dict create peak_code 6 mode_gain_high 10 mode_gain_low 2.5 mode_tau 25e-9 awake_tau 400e-9 \
+                 iref_start 0.8 iref_low_dip 0.035 iref_low_rise 0.018 \
+                 iref_high_rise 0.05 iref_high_dip 0.02]
+set modes_b [dict create peak_code 9 mode_gain_high 8 mode_gain_low 2.4 mode_tau 20e-9 awake_tau 300e-9 \
+                 iref_start 0.7 iref_low_dip 0.015 iref_low_rise 0.045 \
+                 iref_high_rise 0.025 iref_high_dip 0.06]
+spice_run  modes_a modes standin_modes.spice $modes_a
+spice_case modes_a modes_a [expect_modes $modes_a]
+
+# modes_b stops at 510 ns, which saves two thirds of its run: its last gain
+# window is moved to end at sleep, and it is judged on every figure but the
+# wake-up error, whose window it no longer reaches. The other figures use
+# nothing after 500 ns.
+spice_run  modes_b modes standin_modes.spice $modes_b \
+    edits [list {stop=1570n$} {stop=510n} \
+                {^let ends\[4\] = wake \+ 1u$} {let ends[4] = sleep}]
+spice_case modes_b modes_b [lsearch -all -inline -not -index 0 [expect_modes $modes_b] wake_error_db]
+
+spice_run  modes_garbled_standin modes standin_garbled.spice {}
+spice_case modes_garbled_standin modes_garbled_standin [expect_modes $modes_a] \
+    fails 1 reason {ngspice}
+
+# ----------------------------------------------------------------------------
+# pdown: three power-down windows and the front end after done
+# ----------------------------------------------------------------------------
+# The code is 7 after reset, 0 after a calibration that keeps code 0 alone
+# (above stays low) and 5 under the override. enable rises at 450 ns while
+# the logic waits out 75 cycles after pd falls at 400 ns, so the calibration
+# starts at the 1945 ns edge and done rises 1100 ns later, plus the
+# drivers' delay.
+
+proc expect_pdown {p} {
+    set leak [expr {[dict get $p leak_current]*1e6}]
+    set step [expr {[dict get $p leak_step]*1e6}]
+    list \
+        [list done_ns         3045.35                                      1] \
+        [list pd_reset_ua     [expr {$leak + 7*$step}]                     0.5%] \
+        [list pd_after_cal_ua $leak                                        0.5%] \
+        [list pd_override_ua  [expr {$leak + 5*$step}]                     0.5%] \
+        [list fe_current_ua   [expr {[dict get $p front_current]*1e6}]     0.5%] \
+        [list lna_current_ma  [expr {[dict get $p lna_current]*1000}]      0.5%]
+}
+
+set pdown_a [dict create lna_current 2.1e-3 front_current 12e-6 leak_current 1e-6 leak_step 0.5e-6]
+spice_run  pdown_a pdown standin_pdown.spice $pdown_a
+spice_case pdown_a pdown_a [expect_pdown $pdown_a]
+
+spice_run  pdown_garbled_standin pdown standin_garbled.spice {}
+spice_case pdown_garbled_standin pdown_garbled_standin [expect_pdown $pdown_a] \
+    fails 1 reason {ngspice}
 
 # ----------------------------------------------------------------------------
 # cpu_seconds.tcl
@@ -457,26 +824,34 @@ script_case cpu_missing_file [list tclsh $cpu_script [file join $build_root cpu_
 # y21: the input stage alone
 # ----------------------------------------------------------------------------
 # y21 = gm - j w Cfb and y11 = 1/Rin + j w (Cin + Cfb), with the tank port
-# held at a supply
+# held at a supply. In low gain the stand-in scales gm and the bias current
+# by low_gm_ratio and keeps its input side.
 
 proc expect_y21 {p} {
     global pi carrier
     set w [expr {2*$pi*$carrier}]
-    set gm [dict get $p forward_gm]
     set cf [dict get $p feedback_c]
-    set y21_re [expr {$gm*1000}]
+    set y11_re [expr {1000.0/[dict get $p input_r]}]
+    set y11_im [expr {$w*($cf + [dict get $p input_c])*1000}]
     set y21_im [expr {-$w*$cf*1000}]
-    list \
-        [list y21_ms    [expr {hypot($y21_re, $y21_im)}]                        0.2%] \
-        [list y21_re_ms $y21_re                                                 0.2%] \
-        [list y21_im_ms $y21_im                                                 0.5%] \
-        [list y11_re_ms [expr {1000.0/[dict get $p input_r]}]                   0.2%] \
-        [list y11_im_ms [expr {$w*($cf + [dict get $p input_c])*1000}]         0.5%] \
-        [list itank_ma  [expr {[dict get $p bias_i]*1000}]                      0.2%]
+    set items {}
+    foreach {prefix ratio} [list "" 1.0 "_low" [dict get $p low_gm_ratio]] {
+        set y21_re [expr {[dict get $p forward_gm]*$ratio*1000}]
+        lappend items \
+            [list y21${prefix}_ms    [expr {hypot($y21_re, $y21_im)}]                0.2%] \
+            [list y21${prefix}_re_ms $y21_re                                         0.2%] \
+            [list y21${prefix}_im_ms $y21_im                                         0.5%] \
+            [list y11${prefix}_re_ms $y11_re                                         0.2%] \
+            [list y11${prefix}_im_ms $y11_im                                         0.5%] \
+            [list itank${prefix}_ma  [expr {[dict get $p bias_i]*$ratio*1000}]      0.2%]
+    }
+    return $items
 }
 
-set y21_a [dict create forward_gm 25e-3 feedback_c 0.2e-12 input_r 40 input_c 0.5e-12 bias_i 2e-3]
-set y21_b [dict create forward_gm 15e-3 feedback_c 1e-18   input_r 80 input_c 1e-12   bias_i 1e-3]
+set y21_a [dict create forward_gm 25e-3 feedback_c 0.2e-12 input_r 40 input_c 0.5e-12 bias_i 2e-3 \
+               low_gm_ratio 0.25]
+set y21_b [dict create forward_gm 15e-3 feedback_c 1e-18   input_r 80 input_c 1e-12   bias_i 1e-3 \
+               low_gm_ratio 0.4]
 spice_run  y21_a y21 {} $y21_a cell_standin standin_input.spice
 spice_run  y21_b y21 {} $y21_b cell_standin standin_input.spice
 spice_case y21_a y21_a [expect_y21 $y21_a]
@@ -629,54 +1004,63 @@ spice_case compare_garbled compare_garbled [expect_compare $compare_a 1 0] fails
 # detpath: levels, hold node and decisions under the logic
 # ----------------------------------------------------------------------------
 # The stand-in's level for a tank amplitude A is offset + k A^2/2, with a
-# ripple of k A^2 |H(2w)| peak to peak through its three filters. The bench
-# reads this small ripple about a tenth high, which its tolerance allows.
+# ripple of k A^2 |H(2w)|^3 peak to peak through its three buffered poles,
+# 0.33 and 0.17 mV with their 0.2 ns. The level averages over five periods
+# keep a few microvolts of that ripple through the solver's uneven steps,
+# so the settled levels are judged to 10 uV, a tenth of the settling row.
 # The held level is the kept level plus the pedestal, and moves by the
 # coupling share of vdet while held. With a positive pedestal code 3 (equal
-# to code 2) is rejected, with a negative one it is kept.
+# to code 2) is rejected, with a negative one it is kept. Pass 2 raises
+# code 1 by the amplitude that the bench works out from its own decision_mv,
+# so its steps are judged against that figure.
 
 proc detpath_level {p amplitude} {
     expr {[dict get $p det_offset] + [dict get $p det_k]*$amplitude**2/2.0}
 }
 
 proc expect_detpath {p} {
-    global pi carrier vdd
     set l60 [detpath_level $p 0.060]
     set l63 [detpath_level $p 0.063]
     set c   [dict get $p hold_coupling]
     set ped [dict get $p hold_pedestal]
-    set w2  [expr {2*2*$pi*$carrier*[dict get $p det_tau]}]
-    set ripple [expr {[dict get $p det_k]*0.063**2/(1 + $w2**2)**1.5*1000}]
-    set decision [expr {($l63 - $l60)*1000}]
-    set amp_step [expr {0.06*(1 + 0.05*3/$decision)}]
-    set step [expr {[detpath_level $p $amp_step] - $l60}]
+    set k   [dict get $p det_k]
+    set step "$k/2.0*((0.06*(1 + 0.05*3/\$decision_mv))**2 - 0.06**2)"
     set current [expr {[dict get $p det_current]*1e6}]
     list \
         [list code0_sample_mv     [expr {$ped*1000}]                      0.01] \
-        [list decision_mv         $decision                               0.5%] \
+        [list decision_mv         [expr {($l63 - $l60)*1000}]             0.5%] \
         [list vdet_minus_vbest_mv [expr {-$ped*1000}]                     0.01] \
         [list coupling_fall       $c                                      1%] \
         [list coupling_rise       $c                                      1%] \
-        [list settle_down_mv      0                                       0.002] \
-        [list settle_mv           0                                       0.002] \
-        [list ripple_mv           $ripple                                 25%] \
+        [list settle_down_mv      0                                       0.01] \
+        [list settle_mv           0                                       0.01] \
         [list cal_ua              $current                                0.5%] \
         [list idle_ua             $current                                0.5%] \
         [list code                [expr {$ped > 0 ? 2 : 3}]               0] \
-        [list step_up_mv          [expr {((1 - $c)*$step - $ped)*1000}]   0.01] \
-        [list step_down_mv        [expr {(-(1 - $c)*$step - $ped)*1000}]  0.01] \
+        [list step_up_law         0  0.01  "\$step_up_mv - ((1 - $c)*$step - $ped)*1000"] \
+        [list step_down_law       0  0.01  "\$step_down_mv - (-(1 - $c)*$step - $ped)*1000"] \
         [list above_up            1                                       0] \
         [list above_down          0                                       0]
 }
 
-set detpath_a [dict create det_offset 0.1 det_k 20 det_tau 0.6e-9 det_current 100e-6 \
+# The ripple of slot 3 (63 mV) at its true value. A bench that resolves it
+# reads it within 3%: gear at a 5 ps step reads this stand-in's 2.6% low.
+proc expect_detpath_ripple {p} {
+    global pi carrier
+    set w2 [expr {2*2*$pi*$carrier*[dict get $p det_tau]}]
+    list [list ripple_mv [expr {[dict get $p det_k]*0.063**2/(1 + $w2**2)**1.5*1000}] 3%]
+}
+
+set detpath_a [dict create det_offset 0.1 det_k 20 det_tau 0.2e-9 det_current 100e-6 \
                    hold_coupling 0.1 hold_pedestal 0.2e-3]
-set detpath_b [dict create det_offset 0.2 det_k 10 det_tau 0.6e-9 det_current 50e-6 \
+set detpath_b [dict create det_offset 0.2 det_k 10 det_tau 0.2e-9 det_current 50e-6 \
                    hold_coupling 0.05 hold_pedestal -0.3e-3]
 spice_run  detpath_a detpath {} $detpath_a cell_standin standin_detpath.spice long 1
 spice_run  detpath_b detpath {} $detpath_b cell_standin standin_detpath.spice long 1
 spice_case detpath_a detpath_a [expect_detpath $detpath_a]
 spice_case detpath_b detpath_b [expect_detpath $detpath_b]
+spice_case detpath_ripple_a detpath_a [expect_detpath_ripple $detpath_a]
+spice_case detpath_ripple_b detpath_b [expect_detpath_ripple $detpath_b]
 
 spice_run  detpath_garbled detpath {} $detpath_a cell_standin standin_garbled.spice
 spice_case detpath_garbled detpath_garbled [expect_detpath $detpath_a] fails 1 reason {ngspice}
@@ -852,7 +1236,7 @@ set failures    0
 proc launch {label} {
     global run_table build_root root cosim_lib running limit_short limit_long
     set entry [dict get $run_table $label]
-    if {[dict get $entry bench] in {cal power} && ![file exists $cosim_lib]} {
+    if {[dict get $entry bench] in {cal power pdown} && ![file exists $cosim_lib]} {
         finish_run $label "" 1 [list "no [file tail $cosim_lib]; run make cosim first"]
         return
     }

@@ -173,11 +173,10 @@ file delete $merged_case
 lassign [logged [file join $merge_dir merge_fingers.log] tclsh $merge_script \
              [file join $root tests cases merge_fingers.spice] $merged_case] ran
 set expected [join {
-    {Xmerged0 a g b vss sg13_lv_nmos w=4u l=0.3u ad=0.76p as=0.76p pd=4.38u ps=4.38u m=2 pre_layout=0}
-    {Xmerged1 a g b vss sg13_lv_nmos w=4u l=0.3u ad=0.76p as=1.36p pd=4.38u ps=8.68u m=2 pre_layout=0}
-    {Xmerged2 a g c vss sg13_lv_pmos w=2u l=0.13u ad=1p as=1p pd=4u ps=4u m=1 pre_layout=0}
+    {Xmerged0 a g b vss sg13_lv_nmos w=4u l=0.3u ad=0.76p as=1.06p pd=4.38u ps=6.53u m=4 pre_layout=0}
+    {Xmerged1 a g c vss sg13_lv_pmos w=2u l=0.13u ad=1p as=1p pd=4u ps=4u m=1 pre_layout=0}
     {X5 a vss cap_cmim l=6u w=6u}
-    {Xmerged3 a g b vss sg13_lv_nmos w=2u l=0.3u ad=0.76p as=0.76p pd=4.38u ps=4.38u m=1 pre_layout=0}
+    {Xmerged2 a g b vss sg13_lv_nmos w=2u l=0.3u ad=0.76p as=0.76p pd=4.38u ps=4.38u m=1 pre_layout=0}
     {C0 a vss 1f}
 } \n]
 set got ""
@@ -189,6 +188,7 @@ outcome [expr {$ran && $got eq $expected}] merge_fingers \
 
 foreach {name input} {
     merge_no_source_area merge_no_source_area.spice
+    merge_garbled_area   merge_garbled_area.spice
     merge_continued      merge_continued.spice
     merge_no_device      merge_no_device.spice
     merge_missing_file   no_such_netlist.spice
@@ -229,6 +229,82 @@ foreach name [dict keys $pending] {
 }
 
 # ----------------------------------------------------------------------------
+# make sim at the slow corner, as it is and with a planted miss
+# ----------------------------------------------------------------------------
+# make sim exits 0 when every row that applies holds, and not 0 on a missed
+# row. The miss is CG1 at a tenth (tests/faults/input_cg1_tenth.patch),
+# which fails gate_residual at every corner. It is planted as signoff plants
+# its faults, in a copy of the project without build/, which draws its own
+# layout first.
+
+set sim_options   [list CORNER=ss VDD=1.08 TEMP=105]
+set sim_benches   {ac s11 stab noise}
+set nested_make   [list env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory]
+set figure_line   {^%s ss_hot temp=105\.0 vdd=1\.08: \S+=}
+set missed_row    {^row (\S+), missed\M}
+
+# Bench figure lines of a make sim log, as the benches that printed one
+proc sim_figures {text} {
+    global sim_benches figure_line
+    set found {}
+    foreach bench $sim_benches {
+        if {[regexp -line [format $figure_line $bench] $text]} {
+            lappend found $bench
+        }
+    }
+    return $found
+}
+
+lassign [logged [file join $build_root make_sim.log] {*}$nested_make -C $root sim {*}$sim_options] \
+    ok text
+set found [sim_figures $text]
+set rows  [lmap {line name} [regexp -all -inline -line $missed_row $text] {set name}]
+outcome [expr {$ok && $found eq $sim_benches && [llength $rows] == 0}] make_sim_ss_hot_clean \
+    "expected exit 0 and figure lines of $sim_benches with no missed row, got\
+     [expr {$ok ? {exit 0} : {a non-zero exit}}], figure lines of '$found', missed\
+     '[join $rows]'; see build/tests/make_sim.log"
+
+# The copy: the files that git tracks or would add, as the work tree has them
+set fault_root  [file join $build_root sim_fault]
+set fault_patch [file join $root tests faults input_cg1_tenth.patch]
+set fault_log   [file join $build_root sim_fault.log]
+file delete -force $fault_root
+file mkdir $fault_root
+set problem ""
+if {[catch {exec git -C $root ls-files -z --cached --others --exclude-standard} listing]} {
+    set problem "git ls-files failed: [lindex [split $listing \n] 0]"
+} else {
+    foreach path [split [string trimright $listing \0] \0] {
+        if {[catch {file lstat [file join $root $path] info}]} {
+            continue
+        }
+        file mkdir [file dirname [file join $fault_root $path]]
+        file copy [file join $root $path] [file join $fault_root $path]
+    }
+}
+foreach {step command} [list \
+        patch  [list patch -d $fault_root -p1 --batch --forward -i $fault_patch] \
+        layout [list {*}$nested_make -C $fault_root layout]] {
+    if {$problem ne ""} {
+        break
+    }
+    lassign [logged [file join $build_root sim_fault_$step.log] {*}$command] ok
+    if {!$ok} {
+        set problem "$step failed in the copy; see build/tests/sim_fault_$step.log"
+    }
+}
+if {$problem eq ""} {
+    lassign [logged $fault_log {*}$nested_make -C $fault_root sim {*}$sim_options] ok text
+    set rows [lmap {line name} [regexp -all -inline -line $missed_row $text] {set name}]
+    outcome [expr {!$ok && "gate_residual" in $rows}] make_sim_ss_hot_cg1_tenth \
+        "expected a non-zero exit and row gate_residual missed, got\
+         [expr {$ok ? {exit 0} : {a non-zero exit}}] with missed rows '[join $rows]';\
+         see build/tests/sim_fault.log"
+} else {
+    outcome 0 make_sim_ss_hot_cg1_tenth $problem
+}
+
+# ----------------------------------------------------------------------------
 # Case scripts of the flow, logic, model and datasheet scripts
 # ----------------------------------------------------------------------------
 # Each prints one PASS or FAIL line a case. A script that stops, or prints
@@ -253,7 +329,8 @@ foreach script {flow_cases.tcl logic_cases.tcl model_cases.tcl datasheet_cases.t
 }
 
 foreach name [dict keys $known] {
-    if {$name ni [split $names \n] && $name ni $rule_cases && $name ni $case_names} {
+    if {$name ni [split $names \n] && $name ni $rule_cases && $name ni $case_names
+        && $name ni {make_sim_ss_hot_clean make_sim_ss_hot_cg1_tenth}} {
         puts stderr "warning: known_misses.txt names $name, which is no case"
     }
 }

@@ -10,6 +10,6 @@ Btrack vbest  vss   I = (v(vbest) - v(vdet) - {hold_pedestal})*(v(track) > {vdd/
 Chold  vbest  vss   1p
 .ends dulna_th
 
-.subckt dulna_comparator vdet vbest strobe above vdd vss
+.subckt dulna_comparator vdet vbest strobe above sleep pd vdd vss
 Babove above  vss   V = (v(vdet) - v(vbest) > {cmp_offset} ? {vdd} : 0)
 .ends dulna_comparator

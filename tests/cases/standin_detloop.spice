@@ -6,7 +6,7 @@
 * loop node bias follows vbn through a series RLC with damping det_zeta at
 * 50 MHz, so a step of vbn overshoots by exp(-pi zeta / sqrt(1 - zeta^2)).
 
-.subckt dulna_detector tank det_reset vdet vbn vdd vss
+.subckt dulna_detector tank det_reset vdet vbn asleep vdd vss
 Bwake  wake   vss   V = {det_final}*(v(det_reset) < {vdd/2} ? 1 : 0)
 Rwake  wake   slow  10k
 Cwake  slow   vss   {det_tau/10k}
@@ -16,6 +16,7 @@ Rloop  drive  mid   {2*det_zeta*sqrt(loop_l/1p)}
 Lloop  mid    bias  {loop_l}
 Cloop  bias   vss   1p
 Rtank  tank   vss   10k
+Rsleep asleep vss   10k
 .ends dulna_detector
 
 .subckt dulna_th vdet track vbest vdd vss
@@ -23,11 +24,11 @@ Chold  vbest  vss   1p
 Rhold  vbest  vss   1meg
 .ends dulna_th
 
-.subckt dulna_comparator vdet vbest strobe above vdd vss
+.subckt dulna_comparator vdet vbest strobe above sleep pd vdd vss
 Rabove above  vss   10k
 .ends dulna_comparator
 
-.subckt dulna_input rfin tank iref vbn vss
+.subckt dulna_input rfin tank iref vbn gain_low pd vdd vss
 Rrfin  rfin   vss   50
 Rtank  tank   vss   1k
 Riref  iref   vss   10k

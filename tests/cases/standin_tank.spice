@@ -1,9 +1,13 @@
 * ============================================================================
 * standin_tank.spice         ideal switched tank in place of dulna_analog
 * ============================================================================
-* Element values are global parameters from the test header.
+* Element values are global parameters from the test header. In low gain
+* (gain_low above vdd/2) the transconductance is scaled by low_gm_ratio,
+* low_c is added to the tank and low_shunt_r across the input; a zero low_c
+* or low_shunt_r adds nothing.
 
-.subckt dulna_analog rfin out iref code3 code2 code1 code0 det_reset track strobe above vdd vss
+.subckt dulna_analog rfin out iref code3 code2 code1 code0 det_reset track strobe above
++ gain_low pd vdd vss
 
 * ----------------------------------------------------------------------------
 * Input termination
@@ -15,10 +19,15 @@ Lin   rin_l vss    {input_l}
 Rin   rfin  vss    {input_r}
 .endif
 
+* Low-gain input shunt
+.if (low_shunt_r > 0)
+Bshunt rfin vss  I = v(rfin)/{low_shunt_r} * u(v(gain_low) - {vdd/2})
+.endif
+
 * ----------------------------------------------------------------------------
 * Transconductor and parallel tank
 * ----------------------------------------------------------------------------
-Gin   tank  vss  rfin vss  {input_gm}
+Bin   tank  vss  I = {input_gm}*v(rfin) * (1 + ({low_gm_ratio} - 1)*u(v(gain_low) - {vdd/2}))
 Rt    tank  vss  {tank_r}
 Lt    tank  vss  {tank_l}
 Ct    tank  vss  {tank_c0}
@@ -39,6 +48,13 @@ Bb0   tank  vss  I = i(Vb0) * u(v(code0) - {vdd/2})
 Bb1   tank  vss  I = i(Vb1) * u(v(code1) - {vdd/2})
 Bb2   tank  vss  I = i(Vb2) * u(v(code2) - {vdd/2})
 Bb3   tank  vss  I = i(Vb3) * u(v(code3) - {vdd/2})
+
+* Low-gain capacitance, switched as a bit
+.if (low_c > 0)
+Vblow tank_copy blow 0
+Cblow blow  vss  {low_c}
+Bblow tank  vss  I = i(Vblow) * u(v(gain_low) - {vdd/2})
+.endif
 
 * ----------------------------------------------------------------------------
 * Output buffer and comparator level
