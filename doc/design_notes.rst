@@ -397,3 +397,79 @@ tests failed because the cal bench's circuit had moved into
 they found no include of the top to swap for their stand-in. They now read
 that file in place.
 
+
+35. Charge that a gain-mode change takes from iref
+==================================================
+
+Each gain-mode change charges the gate of one 240 um group of M2 from
+iref. With CG2 at 5.5 pF, iref dipped by 24.5 mV at tt (modes, input stage
+alone), and M4 carried the dip onto vbn, so M1's current fell by 8% and
+came back within 0.6% (about 0.05 dB) only after 135 to 145 ns at the
+four corners. Two group MIMs (CG2 at 8.2 pF) bring the dip to 16 to
+22 mV, but not the recovery, which the bias loop sets: a larger CG2 makes
+a smaller dip that recovers more slowly. Smaller switches (80 um PMOS)
+changed the dip by under 25%, since the group's own gate charge dominates.
+The calibration's 7-cycle settle phase before code 0 covers the recovery.
+
+36. Centre trim that the extraction did not need
+================================================
+
+On the schematic, the tank saw 31 to 39 fF more in high gain than in low
+gain (input stage alone, y22 at the tank port), a low-gain centre 0.8% above
+the high-gain one against the 0.5% budget. The cascode's output conductance
+against its capacitive source node shows on the tank as capacitance while
+the whole tank group is on. A switched 5.3 um MIM that added about 37 fF in
+low gain brought the two centres within 0.03% on the schematic. On the
+extracted cell the difference was gone: the 56 fF between the cascode node
+and the tank strap sits on the tank as plain capacitance once the dump group
+holds the cascode node in low gain, and it cancels the cascode term. With
+the trim the extracted centres were 0.66% apart at tt, so the trim branch
+was removed from the schematic and the layout. Without it the centres are
+0.07 to 0.33% apart at the four corners (ac, extracted).
+
+37. Tuning range after the input stage was redrawn
+==================================================
+
+The redrawn input stage put 50 to 60 fF more on the tank (the interleaved
+tank and dump segments couple 50 fF to vdd), which moved the tuning range
+down: +5.5/-9.2% at tt, and 1.6% of margin above 2.44 GHz at ss_hot
+against the 2.4% row (tune, extracted). The bank's fixed MIM went from
+29.6 to 28.8 um, which gives +7.5/-7.9% at tt and margins of 3.5% at
+ss_hot and 3.6% at ff_cold.
+
+38. iref dip on the extracted input stage
+=========================================
+
+With CG2 at 8.2 pF the schematic stage moved iref by 16 to 22 mV on a gain
+step, but the extracted one by 28 to 34 mV in the whole circuit (modes, four
+corners), over the 30 mV budget. The drawn gate lanes and switch wiring add
+30 to 55 fF to each switched gate, and the gate_tank lane ran beside the iref
+lane alone (92 fF between them). Putting the iref lane between the two gate
+lanes, which swing in opposite directions, balanced that coupling (92 and
+96 fF) but took only 1.4 mV off. A gate-oxide decap of 240 um at 2 um under
+the CG2 MIMs, about 2.9 pF in 480 um2 of otherwise empty substrate, brought
+the move to 19 to 23 mV without growing the cell.
+
+39. Noise figure after the steering
+===================================
+
+The noise figure at ss_hot rose from 4.66 to 5.34 dB (noise, extracted),
+and to 5.56 dB at ff, 1.08 V, 105 C with bcs passives, inside the 6 dB limit
+and the 5.6 dB budget but with little margin. The dump group's sources and
+wiring sit on the cascode node, whose capacitance lets more of M2's channel
+noise reach the tank. On the schematic at ss_hot the stage gives 4.99 dB,
+4.75 dB with the dump group cut to 40 um and 4.94 dB with switches of twice
+the width, so the cascode node's capacitance, not the switches' resistance,
+sets most of the loss.
+
+40. Finger merge that kept edge fingers apart
+=============================================
+
+The finger merge kept fingers with different junction areas apart, so the
+redrawn input stage came out as 29 instances and one calibration run took
+280 to 306 s of CPU against the 240 s budget. Junction charge is linear in
+area and perimeter at given terminal voltages, so the merge now sums the
+areas and perimeters of each side and writes their mean with m, which keeps
+each net's totals exact. The input stage is 18 instances and the bank 12, and
+the y-parameters of the merged and unmerged extractions agree to five
+digits (input stage alone, ss_hot, both modes).

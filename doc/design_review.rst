@@ -8,7 +8,10 @@ circuit was then reviewed from its netlists, benches and logic, from a
 calibration transient at tt and from runs at three crossings, and the updated
 architecture was read against it (findings 7 to 16). A reading of the
 architecture against the requirements inside the project added two cases of
-its own (P1 and P2). The tables below keep each fault that was shown with a
+its own (P1 and P2). The gain step and power-down modes were then reviewed
+from a clean-clone run of the signed-off design, from runs of its extracted
+core and from a reading of the modes' plan against the landed cells
+(findings 17 to 23). The tables below keep each fault that was shown with a
 failing case, the fix taken and the test or run that covers it. Severity is
 serious where a binding row would be missed, minor where only margin is lost,
 and wrong where a run showed that the case does not occur.
@@ -88,7 +91,7 @@ The findings are listed in the order in which they were raised.
      - minor
      - LSB MIM of 55 fF for a step of about 47 fF, range stated with the
        off-capacitance included, reset code 7 near 2.44 GHz.
-     - ``ac`` prints the centre at codes 0 and 15 at every corner.
+     - ``tune`` prints the centre at codes 0 and 15 at every corner.
 
 2. Review of the first circuit
 ==============================
@@ -222,8 +225,101 @@ reading of the updated architecture (10 to 16).
      - No row held the bank's tuning range. A bank that tunes only +-3%
        still passes fc_error, gain and ripple at every corner.
      - serious
-     - ``ac`` prints the centre at codes 0 and 15. Rows ``tune_up`` and
+     - ``tune`` prints the centre at codes 0 and 15. Rows ``tune_up`` and
        ``tune_down`` require 6% on each side at tt, where the range is set
        on typical capacitors, and ``tune_up_margin`` and
        ``tune_down_margin`` two codes at every corner.
-     - ``ac`` at every corner.
+     - ``tune`` at every corner.
+
+4. Gain step and power-down review
+==================================
+
+Findings 17 to 21 come from the reading of the plan, 22 and 23 from the
+runs. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 17
+     - Power-down leaves the comparator's own bias on. Its reference leg
+       (XPBR with 320 kohm of rppd from vdd) and its two 16 uA tails draw
+       about 34 uA with no tie to iref or vbn, seven times the 5 uA budget,
+       and pulling pbias to vdd alone still leaves about 3.5 uA in the
+       rppd.
+     - serious
+     - ``pd`` opens the reference leg with a series NMOS under the rppd and
+       pulls pbias to vdd. The tails have their own switches from vdd,
+       driven by the detector's ``asleep``.
+     - ``pdown`` rows ``pd_current_reset``, ``pd_current_after_cal`` and
+       ``pd_current_override`` (5 uA) at every corner; printed at the ff,
+       1.08 V, 105 C crossing by ``make crossings``.
+   * - 18
+     - The low-gain noise budget left out the partition noise of the
+       steering: the on quarter of the tank group and the dump group share
+       M2's channel noise, which adds 12 to 18 to F, so a 14 dB budget
+       fails hot.
+     - serious
+     - Low-gain noise figure budget of 18 dB at every corner, with the
+       partition term counted.
+     - ``noise`` row ``nf_low`` at every corner.
+   * - 19
+     - A gain-mode change swaps about 4 pF of group MIM through the 50 uA
+       reference. A MIM discharged while its group is off pulls iref down
+       by 0.25 to 0.35 V when it is connected, so M1 leaves saturation and
+       the gain takes about 150 ns to come back within 0.5 dB.
+     - serious
+     - Every MIM stays on iref. Each switched group's gate is the output of
+       an inverter supplied from iref (160 um PMOS, 16 um NMOS), so a
+       change moves only the gate charge of one 240 um group, and the
+       group MIMs take CG2 from 5.5 to 8.2 pF.
+     - ``modes`` rows ``mode_to_low``, ``mode_to_high`` (0.5 dB after
+       100 ns) and ``mode_iref_low``, ``mode_iref_high`` (30 mV) at every
+       corner.
+   * - 20
+     - A calibration can start on a moving bias. With ``gain_low_req`` high
+       at ``enable``, high gain was forced on the edge that applies code 0,
+       so code 0 was sampled during the bias sag. With ``enable`` while
+       ``pd`` is high or waking, VDET rises with no follower tail. Either
+       case keeps a wrong code.
+     - serious
+     - ``dulna_cal`` forces high gain from the synchronised ``enable`` and
+       waits 7 cycles before code 0, ignores ``enable`` while ``pd`` is high
+       and for 75 cycles after, and aborts a scan on ``pd``.
+     - RTL testbench and ``logic`` bench cases (request at enable, request
+       under override, enable during pd and during the wake, pd mid-scan,
+       reset mid-request); row ``cal_low_code``, a whole-circuit
+       calibration at tt started with ``gain_low_req`` high.
+   * - 21
+     - A series switch in the reference path would take the V(iref) margin
+       at ss_cold, where the reference source keeps only 0.18 V.
+     - serious
+     - No series element in the reference path. In power-down the iref
+       pull-down takes the reference current, which the chip switches off
+       with the LNA.
+     - ``bias`` rows ``ref_headroom`` and ``mirror_error`` at every corner.
+   * - 22
+     - The calibration front end stayed on after ``done``: the rectifier
+       (50 uA), the follower's tail (200 uA, steered to vdd) and the
+       comparator's preamp (34 uA), about 0.34 mW at tt.
+     - minor
+     - The detector's sleep switches every tail off, the rectifier's under
+       its replica resistor, and the comparator's preamp sleeps with it.
+       Waking falls in the 7-cycle settle phase before code 0, which also
+       absorbs the small kick that the tails give vbn.
+     - ``pdown`` row ``front_end_idle`` (20 uA) and ``detloop`` row
+       ``detector_startup`` (within the settle phase) at every corner.
+   * - 23
+     - ``make sim CORNER=ss VDD=1.08 TEMP=105`` stopped with exit 2 on row
+       ``tune_up``, which holds at tt alone but was judged at the forced
+       corner.
+     - minor
+     - The tuning figures come from a bench of their own, ``tune``, which
+       ``make sim`` does not run.
+     - The test of ``make sim`` at ss_hot expects exit 0, and a planted
+       miss a non-zero exit.
