@@ -26,10 +26,14 @@ sim: layout
 
 # One start-up transient, no mismatch samples. The deck's own summary line
 # is printed last, so the result does not hide in the figure list.
+# GAIN_REQ=1 starts the calibration with gain_low_req high.
+GAIN_REQ  ?= 0
+
 cal: cosim layout
 	@options=$$(tclsh scripts/conditions.tcl "$(CORNER)" "$(VDD)" "$(TEMP)") || exit 2; \
+	case "$(GAIN_REQ)" in 0|1) ;; *) echo "error: GAIN_REQ=$(GAIN_REQ); allowed: 0, 1" >&2; exit 2 ;; esac; \
 	rm -rf build/cal; status=0; \
-	$(SIGNOFF) sim $(CONFIG) cal $$options --samples 0 --out build/cal || status=$$?; \
+	$(SIGNOFF) sim $(CONFIG) cal $$options --samples 0 --at gain_req=$(GAIN_REQ) --out build/cal || status=$$?; \
 	summary=$$(find build/cal/spec/cal -name run.log -exec grep -h '^calibrated:' {} + 2>/dev/null); \
 	if [ -z "$$summary" ]; then \
 	    echo "error: the calibration run printed no result; see build/cal" >&2; exit 1; \

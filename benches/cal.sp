@@ -56,7 +56,7 @@ let fc_ghz = centre/1e9
 let fc_error_pct = abs(centre/2.44e9 - 1)*100
 echo "fc_ghz = $&fc_ghz"
 echo "fc_error_pct = $&fc_error_pct"
-echo "calibrated: code $calibrated_code, centre $&fc_ghz GHz, $&fc_error_pct % from 2.44 GHz"
+set summary = "calibrated: code $calibrated_code, centre $&fc_ghz GHz, $&fc_error_pct % from 2.44 GHz"
 alterparam force_code = 7
 reset
 ac lin 281 1.8e9 3.2e9
@@ -88,5 +88,6 @@ end
 let code_offset = $calibrated_code - best_code
 echo "best_code = $&best_code"
 echo "code_offset = $&code_offset"
+echo "$summary; most gain at code $&best_code"
 .endc
 .end

@@ -6,7 +6,9 @@
 .include $ROOT/benches/cal_digital.inc
 .param force_code=-1
 
-* gain_low_req, 1 for a calibration started with low gain requested
+* gain_low_req, 1 for a calibration started with low gain requested. The
+* request is withdrawn at 1.1 us, inside the scan, so that the gain after
+* done is taken in high gain as in a plain run.
 .param gain_req=0
 .csparam vdd={vdd}
 
@@ -37,7 +39,7 @@ Vovr3  ovr3   0 0
 Vovr2  ovr2   0 0
 Vovr1  ovr1   0 0
 Vovr0  ovr0   0 0
-Vgreq  greq   0 {gain_req*vdd}
+Vgreq  greq   0 pwl(0 {gain_req*vdd} 1.1u {gain_req*vdd} 1.1001u 0)
 Vpd    pd     0 0
 
 XLOGIC clk_in enable rst_n ovr ovr3 ovr2 ovr1 ovr0 above greq pd

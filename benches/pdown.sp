@@ -26,22 +26,21 @@ XMIX   out vmix 0                                 dulna_mixer_load
 * ----------------------------------------------------------------------------
 * Clock, reset and pins
 * ----------------------------------------------------------------------------
-* pd is high from 20 to 400 ns after reset, with done low. enable rises at
-* 450 ns and waits out the logic's wake count, so the calibration ends near
-* 3.05 us without a tone. pd rises again at 3.3 us, and override_en at
-* 3.7 us with pd still high. Each current is the mean over the 100 ns
-* before the next change.
-.param pd_first=20n pd_wake=400n enable_at=450n pd_again=3.3u override_at=3.7u stop=4u
-.csparam pd_wake={pd_wake}
-.csparam pd_again={pd_again}
+* The calibration starts at 30 ns and, without a tone, ends near 1.19 us.
+* The front end's current is taken before pd rises at 1.4 us. override_en
+* rises at 2.0 us with pd still high, and at 2.3 us override_en falls and
+* reset is asserted, so done is low for the last window. Each current is
+* the mean over the 100 ns before the next change.
+.param pd_at=1.4u override_at=2.0u reset_at=2.3u stop=2.6u
+.csparam pd_at={pd_at}
 .csparam override_at={override_at}
+.csparam reset_at={reset_at}
 .csparam stop={stop}
 Vclk   clk_in 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-Vrst   rst_n  0 pwl(0 0 12n 0 12.1n {vdd})
-Ven    enable 0 pwl(0 0 {enable_at} 0 {enable_at+100p} {vdd})
-Vpd    pd_src 0 pwl(0 0 {pd_first} 0 {pd_first+100p} {vdd} {pd_wake} {vdd} {pd_wake+100p} 0
-+                   {pd_again} 0 {pd_again+100p} {vdd})
-Vovr   ovr    0 pwl(0 0 {override_at} 0 {override_at+100p} {vdd})
+Vrst   rst_n  0 pwl(0 0 12n 0 12.1n {vdd} {reset_at} {vdd} {reset_at+100p} 0)
+Ven    enable 0 pwl(0 0 30n 0 30.1n {vdd})
+Vpd    pd_src 0 pwl(0 0 {pd_at} 0 {pd_at+100p} {vdd})
+Vovr   ovr    0 pwl(0 0 {override_at} 0 {override_at+100p} {vdd} {reset_at} {vdd} {reset_at+100p} 0)
 Vovr3  ovr3   0 0
 Vovr2  ovr2   0 {vdd}
 Vovr1  ovr1   0 0
@@ -65,23 +64,23 @@ meas tran done_at when v(done)=half rise=1
 let done_ns = done_at/1n
 echo "done_ns = $&done_ns"
 
-* Power-down current with done low, after the calibration and under
-* override, each drawn by dulna_analog from vblk
-let from = pd_wake - 100n
-meas tran i_reset avg i(vblk) from=$&from to=$&pd_wake
+* Power-down current after the calibration, under override and with done
+* low after reset, each drawn by dulna_analog from vblk
 let from = override_at - 100n
 meas tran i_after avg i(vblk) from=$&from to=$&override_at
+let from = reset_at - 100n
+meas tran i_override avg i(vblk) from=$&from to=$&reset_at
 let from = stop - 100n
-meas tran i_override avg i(vblk) from=$&from to=$&stop
+meas tran i_reset avg i(vblk) from=$&from to=$&stop
 let pd_reset_ua = -i_reset*1e6
 let pd_after_cal_ua = -i_after*1e6
 let pd_override_ua = -i_override*1e6
 
 * Front end after done: what vblk gives beyond M1's current, which the
 * choke's 15.33 ohm carries to ground
-let from = pd_again - 100n
-meas tran i_awake avg i(vblk) from=$&from to=$&pd_again
-meas tran v_choke avg v(rfin) from=$&from to=$&pd_again
+let from = pd_at - 100n
+meas tran i_awake avg i(vblk) from=$&from to=$&pd_at
+meas tran v_choke avg v(rfin) from=$&from to=$&pd_at
 let fe_current_ua = (-i_awake - v_choke/15.33)*1e6
 let lna_current_ma = v_choke/15.33*1000
 

@@ -40,6 +40,28 @@ set ok [expr {$ran && [string match "*from case run*" $first]}]
 puts "[expr {$ok ? {PASS} : {FAIL}}] datasheet_run_named first line '$first'"
 
 # ----------------------------------------------------------------------------
+# Modes table: greatest step at ss_hot, greatest current at ss_hot too, and
+# the least of each at a different corner
+# ----------------------------------------------------------------------------
+
+lassign [run -table modes "case run" extracted=[file join $cases datasheet_modes.csv]] ran text
+set step  [row_of $text "Low gain: gain step"]
+set off   [row_of $text "Power-down: current, done low"]
+set power [row_of $text "Low gain: supply power, calibration idle"]
+set expected {extracted 12.50 13.00 13.25}
+puts "[expr {$ran && $step eq $expected ? {PASS} : {FAIL}}] datasheet_modes_step expected '$expected', got '$step'"
+set expected {extracted 0.03 0.05 0.20}
+puts "[expr {$ran && $off eq $expected ? {PASS} : {FAIL}}] datasheet_modes_pd expected '$expected', got '$off'"
+set expected {extracted - 2.61 -}
+puts "[expr {$ran && $power eq $expected ? {PASS} : {FAIL}}] datasheet_modes_tt_only expected '$expected', got '$power'"
+set main [row_of $text "Voltage gain at 2.44 GHz, calibrated code"]
+puts "[expr {$ran && $main eq {} ? {PASS} : {FAIL}}] datasheet_modes_apart main-table row in the modes table: '$main'"
+
+lassign [run -table nokit "case run" extracted=[file join $cases datasheet_modes.csv]] ran text
+set ok [expr {!$ran && [string match "error: no table*" $text]}]
+puts "[expr {$ok ? {PASS} : {FAIL}}] datasheet_unknown_table expected exit 2 with an error line, got [expr {$ran ? {exit 0} : {an error}}]"
+
+# ----------------------------------------------------------------------------
 # Garbled and missing inputs
 # ----------------------------------------------------------------------------
 

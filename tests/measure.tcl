@@ -786,7 +786,7 @@ proc expect_pdown {p} {
     set leak [expr {[dict get $p leak_current]*1e6}]
     set step [expr {[dict get $p leak_step]*1e6}]
     list \
-        [list done_ns         3045.35                                      1] \
+        [list done_ns         1185.35                                      1] \
         [list pd_reset_ua     [expr {$leak + 7*$step}]                     0.5%] \
         [list pd_after_cal_ua $leak                                        0.5%] \
         [list pd_override_ua  [expr {$leak + 5*$step}]                     0.5%] \
@@ -1508,8 +1508,8 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     switch -- $argument {
         -jobs {
             set max_jobs [lindex $argv [incr i]]
-            if {![string is integer -strict $max_jobs] || $max_jobs < 1 || $max_jobs > 3} {
-                puts stderr "error: -jobs takes 1 to 3"
+            if {![string is integer -strict $max_jobs] || $max_jobs < 1 || $max_jobs > 8} {
+                puts stderr "error: -jobs takes 1 to 8"
                 exit 2
             }
         }

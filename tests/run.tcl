@@ -213,7 +213,11 @@ foreach name [split $names \n] {
     dict set pending $name 1
 }
 
-set channel [open |[list tclsh $measure -jobs 3 2>@1] r]
+# One ngspice run a core, eight at most
+if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+    set cores 1
+}
+set channel [open |[list tclsh $measure -jobs [expr {min($cores, 8)}] 2>@1] r]
 while {[gets $channel line] >= 0} {
     if {[regexp {^(PASS|FAIL) (\S+) ?(.*)$} $line -> verdict name detail]
         && [dict exists $pending $name]} {
