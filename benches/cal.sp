@@ -56,7 +56,8 @@ let fc_ghz = centre/1e9
 let fc_error_pct = abs(centre/2.44e9 - 1)*100
 echo "fc_ghz = $&fc_ghz"
 echo "fc_error_pct = $&fc_error_pct"
-set summary = "calibrated: code $calibrated_code, centre $&fc_ghz GHz, $&fc_error_pct % from 2.44 GHz"
+set centre_text = "$&fc_ghz"
+set error_text = "$&fc_error_pct"
 alterparam force_code = 7
 reset
 ac lin 281 1.8e9 3.2e9
@@ -88,6 +89,6 @@ end
 let code_offset = $calibrated_code - best_code
 echo "best_code = $&best_code"
 echo "code_offset = $&code_offset"
-echo "$summary; most gain at code $&best_code"
+echo "calibrated: code $calibrated_code, centre $centre_text GHz, $error_text % from 2.44 GHz; most gain at code $&best_code"
 .endc
 .end

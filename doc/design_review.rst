@@ -293,8 +293,9 @@ runs. No limit was eased.
        and for 75 cycles after, and aborts a scan on ``pd``.
      - RTL testbench and ``logic`` bench cases (request at enable, request
        under override, enable during pd and during the wake, pd mid-scan,
-       reset mid-request); row ``cal_low_code``, a whole-circuit
-       calibration at tt started with ``gain_low_req`` high.
+       reset mid-request); a whole-circuit calibration at tt started with
+       ``gain_low_req`` high (``make cal GAIN_REQ=1``, outside CI, recorded
+       in the README).
    * - 21
      - A series switch in the reference path would take the V(iref) margin
        at ss_cold, where the reference source keeps only 0.18 V.
