@@ -11,8 +11,7 @@ crossings remain.
 ======
 
 The figures come from the steps of ``make crossings``, run with ``signoff
-sim`` on the circuit of the gain-step and power-down work (the commit that
-adds this record), with the input stage and the bank extracted (capacitance
+sim`` on the files of commit e950811, with the input stage and the bank extracted (capacitance
 only, equal fingers merged) and the detector, track-and-hold and comparator
 as schematics. ``ac``, ``tune``, ``s11``, ``noise``, ``bias``, ``detpath``,
 ``modes``, ``compress`` and ``pdown`` ran at each crossing, and one start-up

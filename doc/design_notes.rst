@@ -462,14 +462,42 @@ noise reach the tank. On the schematic at ss_hot the stage gives 4.99 dB,
 the width, so the cascode node's capacitance, not the switches' resistance,
 sets most of the loss.
 
-40. Finger merge that kept edge fingers apart
-=============================================
+40. Calibration run over its CPU budget
+=======================================
 
-The finger merge kept fingers with different junction areas apart, so the
-redrawn input stage came out as 29 instances and one calibration run took
-280 to 306 s of CPU against the 240 s budget. Junction charge is linear in
-area and perimeter at given terminal voltages, so the merge now sums the
-areas and perimeters of each side and writes their mean with m, which keeps
-each net's totals exact. The input stage is 18 instances and the bank 12, and
-the y-parameters of the merged and unmerged extractions agree to five
-digits (input stage alone, ss_hot, both modes).
+One calibration run took 286 to 295 s of CPU at tt on this machine with the
+redrawn input stage (cal, both with and without gain_low_req, other runs
+sharing the cores), against the 240 s budget, where the landed design took
+228 s under the same conditions. The settle phase makes the transient 140 ns
+longer (13%), and the redrawn input stage came out of the finger merge as 29
+instances instead of 10, because the merge kept fingers with different
+junction areas apart. Junction charge is linear in area and perimeter at
+given terminal voltages, so the merge now sums the areas and perimeters of
+each side and writes their mean with m, which keeps each net's totals
+exact. The input stage is 18 instances and the bank 12, and the
+y-parameters of the merged and unmerged extractions agree to five digits
+(input stage alone, ss_hot, both modes). One run then took 277 to 281 s
+under the same load, and 245 to 259 s in the clean-clone CI run of 220793a,
+still over the budget. The figure stands in ``signoff/pending``.
+
+41. Calibration between two codes of equal gain
+===============================================
+
+In the CI run of 220793a the calibration kept code 2 at ss_hot and code 10
+at ff_cold, one below the code with most gain at 2.44 GHz, and 1.07% and
+0.77% from 2.44 GHz (limit 2%). The transistor gains at 2.44 GHz of those
+code pairs differ by 0.007 and 0.033 dB (model bench, whole LNA), far under
+the 0.42 dB (3 mV) that the decision path is designed to resolve, so the
+choice between them is a tie. The earlier design kept code 3 at ss_hot,
+where the tank sat differently before the input stage was redrawn.
+
+42. Detector ripple read low
+============================
+
+The known-answer test of the detpath bench showed that its ripple figure
+reads about 0.71 of a known ripple at 4.88 GHz, because gear steps of up to
+20 ps damp it, and that the largest swing also takes in the step changes at
+the clock edges. The two cases stay in as listed misses. The design's own
+ripple reads 10 to 32 uV at the four corners, so its true value, at most
+about 45 uV, stays under half of the 0.1 mV budget. The bench was not changed,
+since a 5 ps step through the whole run would take four times its CPU.
