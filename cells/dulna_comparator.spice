@@ -18,8 +18,9 @@ XPDP  pd_b      pd        vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.3
 XPDN  pd_b      pd        vss       vss sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Tail switches: the preamp sleeps with the detector. They sit between vdd
-* and the tails' sources, and the hold node takes the kick of waking while
-* track is high through the code-0 slot. 8 um: 10 mV at 16 uA.
+* and the tails' sources and wake at the start of the settle phase, so the
+* kick that waking gives the hold node is overwritten while track is high
+* through the code-0 slot. 8 um: about 10 mV at 16 uA.
 XPSA  amp1_top  sleep     vdd       vdd sg13_lv_pmos w=8u   l=0.13u ng=2  as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XPSB  amp2_top  sleep     vdd       vdd sg13_lv_pmos w=8u   l=0.13u ng=2  as=2.72p ad=1.52p ps=17.36u pd=8.76u
 

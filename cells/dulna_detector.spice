@@ -57,7 +57,7 @@ XCRO  rect_out   vss       cap_cmim w=5.77u  l=5.77u
 XNT1  common     vbn       src1   vss sg13_lv_nmos w=4u   l=0.3u  ng=1 as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
 XRT1  src1       sw1       vss rppd w=2u l=5u
 * Sleep switch under the replica, so that the tail turns off with its gate
-* still on vbn. 16 um: 40 ohm, 2% of the tail current.
+* still on vbn. 16 um: about 40 ohm against the replica's 0.7 kohm.
 XNT1W sw1        awake     vss    vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.4p ad=3.2p ps=33.2u pd=24.8u
 
 * ----------------------------------------------------------------------------

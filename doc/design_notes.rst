@@ -478,7 +478,12 @@ exact. The input stage is 18 instances and the bank 12, and the
 y-parameters of the merged and unmerged extractions agree to five digits
 (input stage alone, ss_hot, both modes). One run then took 277 to 281 s
 under the same load, and 245 to 259 s in the clean-clone CI run of 220793a,
-still over the budget. The figure stands in ``signoff/pending``.
+still over the budget. A largest step of 15 ps instead of 14 ps was then run
+beside the 14 ps deck on the same machine: 240 and 254 s against 267 and
+258 s at tt and ss_hot, with the same codes and centres. It was not kept,
+because ss_hot stayed over the budget and the larger step warps the tank's
+resonance further (design note 23). The figure stands in
+``signoff/pending``.
 
 41. Calibration between two codes of equal gain
 ===============================================
