@@ -57,6 +57,8 @@ Rout  level vdet {rout}
 * Blocks
 * ----------------------------------------------------------------------------
 XTH   vdet track vbest vdd_blk 0 dulna_th
+* The preamp is awake throughout. Its wake-up from the detector's asleep is
+* in detpath and detloop.
 XCMP  vdet vbest strobe above 0 0 vdd_blk 0 dulna_comparator
 
 * The hold node starts above the level, as a stale level would

@@ -43,8 +43,9 @@ XBS   strobe     0          vdd 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Detector with the load it has during code 0
 * ----------------------------------------------------------------------------
-* Track is high through the code-0 slot, so the hold capacitor is on vdet
-* while the detector wakes.
+* Track is held high, so the hold capacitor loads vdet while the detector
+* wakes. In a calibration track is low through the settle phase, where the
+* detector wakes, so this is the slower case.
 XDET  tank det_reset vdet vbn_det asleep vdd_blk 0 dulna_detector
 XTH   vdet track vbest vdd_blk 0 dulna_th
 XCMP  vdet vbest strobe above asleep 0 vdd_blk 0 dulna_comparator

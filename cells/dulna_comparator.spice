@@ -8,7 +8,9 @@
 * ----------------------------------------------------------------------------
 * The reference runs whenever the LNA is powered, so that pbias is ready when
 * the tails wake. In power-down a series switch opens it and pbias is pulled
-* to vdd, since the rppd alone would still draw 3.5 uA.
+* to vdd, since the rppd alone would still draw 3.5 uA. The switch, the
+* pull-up and the pd inverter are minimum devices, since the leg carries
+* 2 uA and pbias moves only on entering or leaving power-down.
 * 320 kohm: 2 uA reference at tt
 XPBR  pbias     pbias     vdd       vdd sg13_lv_pmos w=4u   l=2u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRBR  pbias     ref_low   vss rppd w=0.5u l=624u

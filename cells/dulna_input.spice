@@ -52,6 +52,8 @@ XSDN gate_dump glb  vss  vss  sg13_lv_nmos w=16u  l=0.13u ng=4  as=4.4p  ad=3.2p
 * series with the reference, whose source keeps 0.18 V at ss_cold.
 * iref pull-down: 0.3 kohm, 15 mV at 50 uA
 XPDI iref pd   vss  vss  sg13_lv_nmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u   pd=8.68u
+* vbn pull-down: about 0.6 kohm, so CG1 empties in some 5 ns; it carries no
+* steady current once M4 is off
 XPDB vbn  pd   vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
 
 * ----------------------------------------------------------------------------
@@ -85,9 +87,10 @@ XCG2C iref vss  cap_cmim w=30u l=30u
 XCG2D iref vss  cap_cmim w=30u l=30u
 * Group MIMs and a gate-oxide decap under them: a gain step charges one
 * 240 um gate group and its wiring from iref. With 8.2 pF of MIM alone the
-* extracted stage moved iref by 29 to 34 mV. The decap gives about 2.9 pF
-* more in 480 um2 (inverted at every corner, since iref sits 0.7 V or more
-* above vss), and 2 um fingers keep its channel under 0.5 ns.
+* extracted stage moved iref by 29 to 34 mV. The decap's oxide gives about
+* 2.9 pF more in 480 um2. It stays inverted at every corner and crossing,
+* where iref sits 0.56 V or more above vss, and 2 um fingers keep the time
+* constant of its channel near 0.5 ns.
 XCG2E iref vss  cap_cmim w=30u l=30u
 XCG2F iref vss  cap_cmim w=30u l=30u
 XCG2M vss  iref vss  vss  sg13_lv_nmos w=240u l=2u ng=24 as=45.6p ad=45.6p ps=297.6u pd=297.6u

@@ -234,24 +234,25 @@ tt give the spread of the centre error, which is listed in the README.
 
 gain_low selects the mode. In high gain the whole tank group of the cascode
 is on. In low gain its switched three quarters are off and the dump group
-carries their current to vdd, so the gain falls by 12.9 to 13.2 dB while the
+carries their current to vdd, so the gain falls by 12.9 to 13.2 dB (ac,
+extracted view, CI run on 220793a) while the
 input match, the noise of the input device and the centre of each code stay
 nearly where they are. Each switched group's gate is driven from iref by an
 inverter supplied from iref, so a change moves only the gate charge of one
-group, and iref moves by about 20 mV. The calibration runs in high gain
+group, and iref moves by 19 to 23 mV (modes, same run). The calibration runs in high gain
 whatever gain_low_req asks, and its code serves both modes.
 
 pd pulls iref and vbn to vss, which stops the input stage, the mirror and
 every tail fed from vbn, and opens the comparator's own reference leg. The
 bank keeps its code, and the logic keeps its state. On waking, the 50 uA
 reference recharges the gate capacitors of the mirror (about 12 pC), and
-the gain is back within 0.1 dB 1 us after pd falls. The logic ignores
+the gain is back within 0.1 dB 1 us after pd falls (modes, same run). The logic ignores
 enable until 75 cycles (1.5 us) after pd falls, so a calibration never
 starts on a waking bias.
 
 Once done is high, or whenever det_reset is held high, the detector's tails
 and the comparator's preamp are off, and the calibration front end draws
-about 3 uA.
+2.4 to 3.4 uA (pdown, same run).
 
 The table gives the least, typical (tt) and greatest value of each figure of
 the two modes and of power-down over the four corners, from the same runs as

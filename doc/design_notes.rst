@@ -402,8 +402,8 @@ that file in place.
 ==================================================
 
 Each gain-mode change charges the gate of one 240 um group of M2 from
-iref. With CG2 at 5.5 pF, iref dipped by 24.5 mV at tt (modes, input stage
-alone), and M4 carried the dip onto vbn, so M1's current fell by 8% and
+iref. With CG2 at 5.5 pF, iref dipped by 24.5 mV at tt (a transient of the
+input stage schematic alone, its gain_low pin driven by a kit buffer), and M4 carried the dip onto vbn, so M1's current fell by 8% and
 came back within 0.6% (about 0.05 dB) only after 135 to 145 ns at the
 four corners. Two group MIMs (CG2 at 8.2 pF) bring the dip to 16 to
 22 mV, but not the recovery, which the bias loop sets: a larger CG2 makes
