@@ -153,10 +153,11 @@ twelve runs shared 8 cores with the other benches), against a budget of
 240 s, and this stands in `signoff/pending`. The run is 140 ns longer for
 the settle phase before code 0. The `signoff run` of `signoff/dulna.toml`
 took 1196 s of wall time, the two cells' runs 12 and 10 s, and the whole of
-`.ci/run` 1698 s of wall time and 8515 s of CPU on 8 cores. A second
-clean-clone run on d77a733, which changed only comments, notes and
-`signoff/pending`, ended SIGNOFF PASS on all three configurations in 1800 s
-of wall time and 8932 s of CPU, at the 30-minute target.
+`.ci/run` 1698 s of wall time and 8515 s of CPU on 8 cores. Later
+clean-clone runs on d77a733 and f55e8e1, which changed only comments,
+notes, a fault patch's context and `signoff/pending`, ended SIGNOFF PASS on
+all three configurations with all five faults caught, in 1800 and 1798 s of
+wall time and 8932 and 8952 s of CPU, at the 30-minute target.
 
 ## 3. Drawn core
 
