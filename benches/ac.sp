@@ -30,6 +30,7 @@ let best_gain = -1000
 let k = 0
 while k < 16
   alterparam code = $&k
+  rusage time
   reset
   ac lin 1 2.44e9 2.44e9
   let gain = db(v(out)/v(rfin))
@@ -43,6 +44,7 @@ end
 
 * Calibrated code
 alterparam code = $&best_code
+rusage time
 reset
 ac lin 281 1.8e9 3.2e9
 let gain = db(v(out)/v(rfin))
@@ -70,6 +72,7 @@ echo "ripple_db = $&ripple_db"
 
 * Low gain at the same code, since one calibration serves both modes
 alterparam low = 1
+rusage time
 reset
 ac lin 281 1.8e9 3.2e9
 let gain = db(v(out)/v(rfin))
@@ -87,5 +90,6 @@ ac lin 85 2.400e9 2.4835e9
 let band = db(v(out)/v(rfin))
 let ripple_low_db = vecmax(band) - vecmin(band)
 echo "ripple_low_db = $&ripple_low_db"
+rusage time
 .endc
 .end

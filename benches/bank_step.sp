@@ -30,6 +30,7 @@ let qbank = vector(16)
 
 foreach k 0 7 8 15
   alterparam code = $k
+  rusage time
   reset
 
   * Peak of |Z| on a coarse sweep, then on a fine one around it
@@ -80,5 +81,6 @@ echo "c15_ff = $&c15_ff"
 echo "q0 = $&q0"
 echo "q7 = $&q7"
 echo "q15 = $&q15"
+rusage time
 .endc
 .end

@@ -47,11 +47,13 @@ echo "i_ref_ua = $&i_ref_ua"
 
 * Low gain: the same on-width, so the cascode node should not move
 alterparam low = 1
+rusage time
 reset
 op
 let vds_m1_low = v(xdut.xin.casc) - v(rfin)
 let id_m1_low_ma = v(rfin)/15.33*1000
 echo "vds_m1_low = $&vds_m1_low"
 echo "id_m1_low_ma = $&id_m1_low_ma"
+rusage time
 .endc
 .end

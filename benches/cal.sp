@@ -38,7 +38,6 @@ meas tran out_c integ out_cos from=$&settled to=$&window_end
 meas tran in_s integ in_sin from=$&settled to=$&window_end
 meas tran in_c integ in_cos from=$&settled to=$&window_end
 let gain_db = 10*log10((out_s^2 + out_c^2)/(in_s^2 + in_c^2))
-rusage time
 echo "cal_time_ns = $&cal_time_ns"
 echo "code = $&final_code"
 echo "gain_db = $&gain_db"
@@ -47,6 +46,7 @@ echo "gain_db = $&gain_db"
 * kept as a variable, since the transient's vectors go with its plot.
 set calibrated_code = $&final_code
 alterparam force_code = $calibrated_code
+rusage time
 reset
 ac lin 281 1.8e9 3.2e9
 let gain = db(v(out)/v(rfin))
@@ -59,6 +59,7 @@ echo "fc_error_pct = $&fc_error_pct"
 set centre_text = "$&fc_ghz"
 set error_text = "$&fc_error_pct"
 alterparam force_code = 7
+rusage time
 reset
 ac lin 281 1.8e9 3.2e9
 let gain = db(v(out)/v(rfin))
@@ -76,6 +77,7 @@ let best_gain = -1000
 let k = 0
 while k < 16
   alterparam force_code = $&k
+  rusage time
   reset
   ac lin 1 2.44e9 2.44e9
   let gain = db(v(out)/v(rfin))
@@ -90,5 +92,6 @@ let code_offset = $calibrated_code - best_code
 echo "best_code = $&best_code"
 echo "code_offset = $&code_offset"
 echo "calibrated: code $calibrated_code, centre $centre_text GHz, $error_text % from 2.44 GHz; most gain at code $&best_code"
+rusage time
 .endc
 .end

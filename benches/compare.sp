@@ -95,6 +95,6 @@ let held_error_mv = (vbest_held - vdet_held)*1000
 echo "above_up = $&above_up"
 echo "above_down = $&above_down"
 echo "held_error_mv = $&held_error_mv"
-rusage time totaltime
+rusage time
 .endc
 .end

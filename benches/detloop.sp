@@ -130,6 +130,6 @@ echo "overshoot_up_pct = $&overshoot_up"
 echo "overshoot_down_pct = $&overshoot_down"
 echo "bias_step_up_mv = $&step_up_mv"
 echo "bias_step_down_mv = $&step_down_mv"
-rusage time totaltime
+rusage time
 .endc
 .end

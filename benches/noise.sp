@@ -31,6 +31,7 @@ let best_gain = -1000
 let k = 0
 while k < 16
   alterparam code = $&k
+  rusage time
   reset
   ac lin 1 2.44e9 2.44e9
   let gain = db(v(out)/v(rfin))
@@ -42,6 +43,7 @@ while k < 16
   let k = k + 1
 end
 alterparam code = $&best_code
+rusage time
 reset
 noise v(out) Vrf lin 1 2.44e9 2.44e9
 setplot noise1
@@ -51,9 +53,11 @@ echo "code = $&best_code"
 
 * Low gain at the same code
 alterparam low = 1
+rusage time
 reset
 noise v(out) Vrf lin 1 2.44e9 2.44e9
 let nf_low = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 echo "nf_low_db = $&nf_low"
+rusage time
 .endc
 .end

@@ -51,5 +51,6 @@ let power_mw = -supply_current*vdd*1000
 let power_low_mw = -supply_current_low*vdd*1000
 echo "power_mw = $&power_mw"
 echo "power_low_mw = $&power_low_mw"
+rusage time
 .endc
 .end

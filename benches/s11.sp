@@ -30,6 +30,7 @@ let best_gain = -1000
 let k = 0
 while k < 16
   alterparam code = $&k
+  rusage time
   reset
   ac lin 1 2.44e9 2.44e9
   let gain = db(v(out)/v(rfin))
@@ -41,6 +42,7 @@ while k < 16
   let k = k + 1
 end
 alterparam code = $&best_code
+rusage time
 reset
 ac lin 85 2.400e9 2.4835e9
 let s11 = db(2*v(p1)/v(port) - 1)
@@ -50,10 +52,12 @@ echo "code = $&best_code"
 
 * Low gain at the same code
 alterparam low = 1
+rusage time
 reset
 ac lin 85 2.400e9 2.4835e9
 let s11 = db(2*v(p1)/v(port) - 1)
 let s11_low_db = vecmax(s11)
 echo "s11_low_db = $&s11_low_db"
+rusage time
 .endc
 .end

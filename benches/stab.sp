@@ -40,6 +40,7 @@ while m < 2
     alterparam code = $&k
     alterparam drive1 = 1
     alterparam drive2 = 0
+    rusage time
     reset
     ac dec 50 1e8 1e10
     set port1_plot = $curplot
@@ -47,6 +48,7 @@ while m < 2
     let y21 = -i(vp2)
     alterparam drive1 = 0
     alterparam drive2 = 1
+    rusage time
     reset
     ac dec 50 1e8 1e10
     let y12 = -i(vp1)
@@ -91,5 +93,6 @@ echo "k_min = $&k_high"
 echo "mu_min = $&mu_high"
 echo "k_min_low = $&k_low"
 echo "mu_min_low = $&mu_low"
+rusage time
 .endc
 .end

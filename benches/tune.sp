@@ -29,6 +29,7 @@ let centre = vector(2)
 let n = 0
 foreach k 0 15
   alterparam code = $k
+  rusage time
   reset
   ac lin 281 1.8e9 3.2e9
   let gain = db(v(out)/v(rfin))
@@ -46,5 +47,6 @@ echo "fc0_ghz = $&fc0_ghz"
 echo "fc15_ghz = $&fc15_ghz"
 echo "tune_up_pct = $&tune_up_pct"
 echo "tune_down_pct = $&tune_down_pct"
+rusage time
 .endc
 .end

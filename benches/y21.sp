@@ -66,6 +66,7 @@ echo "y11_im_ms = $&y11_im_ms"
 * to be printed as a low-gain figure.
 destroy all
 alterparam low = 1
+rusage time
 reset
 
 op
@@ -85,5 +86,6 @@ echo "y21_low_re_ms = $&y21_low_re_ms"
 echo "y21_low_im_ms = $&y21_low_im_ms"
 echo "y11_low_re_ms = $&y11_low_re_ms"
 echo "y11_low_im_ms = $&y11_low_im_ms"
+rusage time
 .endc
 .end

@@ -8,6 +8,7 @@ set root    [file normalize [file join [file dirname [info script]] ..]]
 set work    [file join $root build flow]
 set started [clock milliseconds]
 source [file join $root flow reports.tcl]
+source [file join $root scripts process_cpu.tcl]
 
 proc wall_time {} {
     global started
@@ -139,4 +140,5 @@ puts [format "dulna_cal: %d cells, %.0f um2 of cells" $cells $area]
 puts [format "setup_slack_ns = %.4f" [dict get $worst setup]]
 puts [format "hold_slack_ns = %.4f" [dict get $worst hold]]
 puts "route_violations = $violations"
+print_process_cpu
 wall_time

@@ -10,6 +10,7 @@ package require Tcl 8.6
 
 set root    [file normalize [file join [file dirname [info script]] ..]]
 set checker [file join $root layout rules.drc]
+source [file join $root scripts process_cpu.tcl]
 
 proc fail {message} {
     puts stderr "error: $message"
@@ -68,4 +69,9 @@ foreach {gds cell} $cells {
 
 foreach name $figures {
     puts "$name = [dict get $totals $name]"
+}
+
+# The bench form reports its CPU time
+if {[llength $argv] == 0} {
+    print_process_cpu
 }

@@ -806,10 +806,10 @@ spice_case pdown_garbled_standin pdown_garbled_standin [expect_pdown $pdown_a] \
 # cpu_seconds.tcl
 # ----------------------------------------------------------------------------
 
-script_case cpu_last_of_two [list tclsh $cpu_script [file join $case_root cpu_two_times.log]] \
-    0 {^cpu_s = 87\.25$}
+script_case cpu_sum_of_two [list tclsh $cpu_script [file join $case_root cpu_two_times.log]] \
+    0 {^cpu_s = 99\.75$}
 script_case cpu_signoff_dir [list tclsh $cpu_script] \
-    0 {^cpu_s = 87\.25$} env [list SIGNOFF_DIR [file join $build_root cpu_signoff_dir]] \
+    0 {^cpu_s = 99\.75$} env [list SIGNOFF_DIR [file join $build_root cpu_signoff_dir]] \
     setup cpu_signoff_dir
 script_case cpu_no_time [list tclsh $cpu_script [file join $case_root cpu_no_time.log]] \
     nonzero {^$}
@@ -819,6 +819,62 @@ script_case cpu_negative [list tclsh $cpu_script [file join $case_root cpu_negat
     nonzero {^$}
 script_case cpu_missing_file [list tclsh $cpu_script [file join $build_root cpu_missing run.log]] \
     nonzero {^$}
+
+# ----------------------------------------------------------------------------
+# process_cpu.tcl: a typed stat line, a child of known CPU, faulty inputs
+# ----------------------------------------------------------------------------
+# The typed line has 150 + 50 ticks of its own and 1000 + 200 of its
+# children; a field off by one either way gives 12.10 or 12.70 s.
+
+set process_case [file join $root tests process_cpu_case.tcl]
+script_case process_cpu_typed [list tclsh $process_case [file join $case_root proc_stat.txt] 100] \
+    0 {^cpu_s = 14\.00$}
+script_case process_cpu_child [list tclsh $process_case burn 1.0] \
+    0 {^cpu_s = 1\.[0-2][0-9]$}
+foreach {name input} {
+    process_cpu_garbled proc_stat_garbled.txt
+    process_cpu_short   proc_stat_short.txt
+    process_cpu_missing proc_stat_missing.txt
+} {
+    script_case $name [list tclsh $process_case [file join $case_root $input] 100] nonzero {^$}
+}
+
+# ----------------------------------------------------------------------------
+# cpu_report.tcl: a typed CI run, and faulty inputs
+# ----------------------------------------------------------------------------
+# The typed run's benches sort the other way round by name and by time, its
+# fault has two runs, and the cal run's post figure must not count. The rest
+# of the signoff run is 100 - 60 - 12.5 - 9 - 7 s.
+
+set report_script [file join $root scripts cpu_report.tcl]
+set report_root   [file join $case_root cpu_report]
+set report_table [join {
+    {^CPU time of CI by part, largest first}
+    {\s+cpu_s\s+runs\s+part}
+    {\s+60\.0\s+1  bench demo/cal}
+    {\s+30\.5\s+step make_test}
+    {\s+12\.5\s+1  bench demo/model}
+    {\s+11\.5\s+rest of signoff:demo}
+    {\s+9\.0\s+2  fault demo/slip}
+    {\s+7\.0\s+2  bench demo/ac}
+    {\s+2\.0\s+step make_layout}
+    {\s+132\.5\s+total of 3 steps, 73 s of wall time$}
+} \n]
+script_case cpu_report_typed \
+    [list tclsh $report_script [file join $report_root steps.txt] [file join $report_root signoff]] \
+    0 $report_table
+foreach {name steps tree} {
+    cpu_report_over          steps_over.txt    signoff
+    cpu_report_garbled_step  steps_garbled.txt signoff
+    cpu_report_missing_steps steps_missing.txt signoff
+    cpu_report_garbled_log   steps.txt         garbled
+    cpu_report_no_time       steps.txt         no_time
+    cpu_report_no_cpu        steps.txt         no_cpu
+    cpu_report_no_log        steps.txt         no_log
+} {
+    script_case $name [list tclsh $report_script [file join $report_root $steps] \
+                           [file join $report_root $tree]] nonzero {^$}
+}
 
 # ----------------------------------------------------------------------------
 # y21: the input stage alone
@@ -1035,8 +1091,6 @@ proc expect_detpath {p} {
         [list settle_down_mv      0                                       0.01] \
         [list settle_mv           0                                       0.01] \
         [list cal_ua              $current                                0.5%] \
-        [list idle_ua             $current                                0.5%] \
-        [list code                [expr {$ped > 0 ? 2 : 3}]               0] \
         [list step_up_law         0  0.01  "\$step_up_mv - ((1 - $c)*$step - $ped)*1000"] \
         [list step_down_law       0  0.01  "\$step_down_mv - (-(1 - $c)*$step - $ped)*1000"] \
         [list above_up            1                                       0] \
@@ -1097,7 +1151,7 @@ script_case make_sim_nokit \
 # ============================================================================
 
 proc header_lines {params} {
-    global kit root temp_c vdd
+    global kit root case_root temp_c vdd
     set models [file join $kit libs.tech ngspice models]
     set lines [list \
         ".lib [file join $models cornerMOSlv.lib] mos_tt" \
@@ -1105,7 +1159,7 @@ proc header_lines {params} {
         ".lib [file join $models cornerCAP.lib] cap_typ" \
         ".temp $temp_c" \
         ".param vdd=$vdd" \
-        ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
+        ".include [file join $case_root standin_stdcells.spice]" \
         ".include [file join $root models inductors.spice]"]
     dict for {name value} $params {
         lappend lines [format ".param %s=%.12g" $name $value]

@@ -7,6 +7,7 @@
 package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root scripts process_cpu.tcl]
 
 proc read_text {path} {
     set handle [open $path]
@@ -212,6 +213,7 @@ if {[catch {logged "Icarus build" reset_build.log iverilog -g2012 -o $image $res
 foreach {name value} $figures {
     puts "$name = $value"
 }
+print_process_cpu
 foreach message $errors {
     puts stderr "error: $message"
 }

@@ -234,7 +234,15 @@ SIGNOFF OPEN.
 The test command is `make test`. CI (`.ci/run`) builds the logic and both
 cells, runs `make drc` and `make test`, runs `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`, the wall time of
-each step and the CPU time of the whole run.
+each step and the CPU time of the whole run. `scripts/cpu_report.tcl` then
+prints the CPU time of each bench (summed over its corners and samples), of
+each planted fault and of each step, largest first, with the total. A
+deck's time is the sum of the "Total analysis time" lines that ngspice
+prints at each `rusage time` (every deck calls it before each `reset` and
+at its end), a command bench's is its own `cpu_s` line (the process and
+its children, from `/proc`), and a step's is what bash's `times` gives for
+it. What a signoff run spends outside those runs (loading netlists and the
+kit, the faults' builds, signoff's own checks) is its rest.
 
 ## 6. Documents
 
