@@ -58,6 +58,7 @@ let best_gain = -1000
 let k = 0
 while k < 16
   alterparam code = $&k
+  rusage time
   reset
   ac lin 1 2.44e9 2.44e9
   let gain = db(v(out)/v(rfin))
@@ -84,22 +85,35 @@ end
 * 2.44 GHz components over whole cycles, relative to the reference step.
 * The first step past 1 dB of compression and the one before it are
 * interpolated in dB.
+*
+* High gain compresses between -7.3 and -5.7 dBm at the four corners (the
+* datasheet's modes table, extracted core), so its run stops after the
+* 0 dBm step (18 steps, 180 ns); low gain runs to +10 dBm. A mode that
+* has not compressed by its last step stops the bench with an error, so
+* the shorter run cannot pass a point it did not reach. At tt this takes
+* the bench from 75 to 68 s of CPU with the same figures.
 let p1db = vector(2)
+let steps = vector(2)
+let steps[0] = 18
+let steps[1] = 28
 let omega = 2*pi*2.44e9
 let window = 12/2.44e9
 let m = 0
 while m < 2
   alterparam low = $&m
+  rusage time
   reset
   save v(out) v(port)
-  tran 10p 280n 0 20p
+  let tstop = steps[m]*dwell
+  tran 10p $&tstop 0 20p
   let out_sin = v(out)*sin(omega*time)
   let out_cos = v(out)*cos(omega*time)
   let in_sin = v(port)*sin(omega*time)
   let in_cos = v(port)*cos(omega*time)
+  let last = steps[m]
   let gain = vector(28)
   let k = 0
-  while k < 28
+  while k < last
     let from = k*dwell + settle
     let till = from + window
     meas tran out_s integ out_sin from=$&from to=$&till
@@ -111,7 +125,7 @@ while m < 2
   end
   let found = 0
   let k = 2
-  while k < 28
+  while k < last
     if found = 0
       if gain[k] - gain[0] < -1
         let above = gain[k - 1] - gain[0] + 1
@@ -123,7 +137,8 @@ while m < 2
     let k = k + 1
   end
   if found = 0
-    echo "error: no 1 dB compression up to +10 dBm"
+    let top = level[last - 1]
+    echo "error: no 1 dB compression up to $&top dBm"
     quit 1
   end
   let small_signal = gain[0]

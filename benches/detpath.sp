@@ -23,8 +23,8 @@ dulna detector path under the calibration logic
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-* The three blocks have their own source, so cal_ua and idle_ua leave out
-* the input stage, the reference and the standard cells.
+* The three blocks have their own source, so cal_ua leaves out the input
+* stage, the reference and the standard cells.
 Vblk  vdd_blk 0 {vdd}
 Vaux  vdd     0 {vdd}
 
@@ -60,7 +60,7 @@ XLOGIC clk_in enable rst_n ovr ovr3 ovr2 ovr1 ovr0 above greq pd
 * Tank
 * ----------------------------------------------------------------------------
 * The amplitude follows the code pins as the bank would. The tone is off
-* while idle and after slot 9, which only saves time.
+* while idle and after slot 8, which only saves time.
 Bcode code 0 V = (8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/{vdd}
 Bamp  amp  0 V = pwl(v(code),
 +     0,{amp0},   1,{amp1},   2,{amp2},   3,{amp3},   4,{amp4},   5,{amp5},
@@ -83,16 +83,20 @@ XCMP  vdet vbest strobe above asleep 0 vdd_blk 0 dulna_comparator
 .options method=gear reltol=1e-4 rshunt=1e12 itl1=1000 srcsteps=100
 .control
 set num_threads=1
-save v(vdet) v(vbest) v(track) v(done) v(code) i(Vblk)
+save v(vdet) v(vbest) v(track) i(Vblk)
 
 * ----------------------------------------------------------------------------
-* Pass 1: the whole scan
+* Pass 1: slots 0 to 8 of the scan
 * ----------------------------------------------------------------------------
-tran 5p 1350n 0 20p
+* Every figure of this pass is read by the strobe of slot 8, 745 ns, or over
+* slots 1 to 8, which end at 765 ns: the run stops at 770 ns. The rest of
+* the scan and done (near 1190 ns) were printed only; stopping here takes
+* the whole run from 212 to 155 s of CPU at tt. What the logic does to the
+* scan's end is the logic bench's and the cal bench's.
+tran 5p 770n 0 20p
 
 * Slot k starts when track rises with code 0, plus k x 60 ns
 meas tran scan_start when v(track)=vmid rise=1
-meas tran done_at when v(done)=vmid rise=1
 let slot = 60n
 
 * Levels over five RF periods before each strobe. Each slot has measures
@@ -108,14 +112,10 @@ foreach k 0 1 2 3 4 5 6 7 8
   let vbest_strobe[$k] = vbest_at_$k
 end
 
-* Block current over slots 1 to 8, and from 100 ns after done
+* Block current over slots 1 to 8
 let cal_from = scan_start + slot
 let cal_to = scan_start + 9*slot
-let idle_from = done_at + 100n
-let idle_to = done_at + 150n
 meas tran current_cal avg i(Vblk) from=$&cal_from to=$&cal_to
-meas tran current_idle avg i(Vblk) from=$&idle_from to=$&idle_to
-meas tran final_code find v(code) at=$&idle_to
 
 let code0_sample_mv = (vbest_strobe[1] - vdet_strobe[1])*1000
 let decision_mv = (vdet_strobe[2] - vdet_strobe[1])*1000
@@ -124,10 +124,7 @@ let coupling_fall = (vbest_strobe[5] - vbest_strobe[4])/(vdet_strobe[5] - vdet_s
 let coupling_rise = (vbest_strobe[7] - vbest_strobe[6])/(vdet_strobe[7] - vdet_strobe[6])
 let settle_down_mv = (vdet_strobe[5] - vdet_strobe[6])*1000
 let settle_mv = (vdet_strobe[7] - vdet_strobe[8])*1000
-let scan_ns = (done_at - scan_start)/1n
 let cal_ua = -current_cal*1e6
-let idle_ua = -current_idle*1e6
-let code = floor(final_code + 0.5)
 echo "code0_sample_mv = $&code0_sample_mv"
 echo "decision_mv = $&decision_mv"
 echo "vdet_minus_vbest_mv = $&vdet_minus_vbest_mv"
@@ -135,10 +132,7 @@ echo "coupling_fall = $&coupling_fall"
 echo "coupling_rise = $&coupling_rise"
 echo "settle_down_mv = $&settle_down_mv"
 echo "settle_mv = $&settle_mv"
-echo "scan_ns = $&scan_ns"
 echo "cal_ua = $&cal_ua"
-echo "idle_ua = $&idle_ua"
-echo "code = $&code"
 
 * Level step of pass 2, kept before linearize leaves this plot
 let amp_step = 0.06*(1 + 0.05*3/decision_mv)
@@ -175,6 +169,7 @@ echo "ripple_mv = $&ripple_mv"
 * reset drops the save list, so it is given again.
 alterparam amp1 = $amp_step
 alterparam amp2 = 0.06
+rusage time
 reset
 save v(vdet) v(vbest) v(track)
 tran 5p 410n 0 20p
@@ -202,6 +197,6 @@ echo "step_up_mv = $&step_up_mv"
 echo "step_down_mv = $&step_down_mv"
 echo "above_up = $&above_up"
 echo "above_down = $&above_down"
-rusage time totaltime
+rusage time
 .endc
 .end

@@ -23,12 +23,23 @@ dulna modes: gain-mode changes and wake-up from power-down, core transient
 * -25 dBm available from 50 ohm is 35.57 mV peak at the open source
 .param tone=35.57m
 
+* The tone is off from pd's rise until 35 ns before the wake-up window,
+* which ends 1 us after wake. The tank's envelope settles with 2Q/omega,
+* about 1.3 ns, so 35 ns is over twenty of those, and the wake row reads the
+* same gain as with the tone on throughout (0.0510 against 0.0513 dB of
+* wake error at tt). The tone stays on through both mode changes, where it
+* adds about 1 mV to the iref excursion. Without the tone the steps are
+* cheaper: 133 against 154 s of CPU at tt.
+.param lead=35n
+
 * ----------------------------------------------------------------------------
 * Port, supply and loads
 * ----------------------------------------------------------------------------
 Vdd    vdd  0  {vdd}
 Vmix   vmix 0  {vdd}
-Vrf    port 0  dc 0 ac 1 sin(0 {tone} 2.44e9)
+Vrf    port src dc 0 ac 1
+Btone  src  0  v = {tone}*sin(2*pi*2.44e9*time)*v(gate)
+Vgate  gate 0  pwl(0 1 {sleep} 1 {sleep+1n} 0 {wake+1u-lead} 0 {wake+1u-lead+1n} 1)
 Rs     port p1 50
 XCC    p1   rfin cap_cmim w=80u l=80u
 XREF   iref vdd 0                                 dulna_iref_source
@@ -55,6 +66,7 @@ let best_gain = -1000
 let k = 0
 while k < 16
   alterparam code = $&k
+  rusage time
   reset
   ac lin 1 2.44e9 2.44e9
   let gain = db(v(out)/v(rfin))
@@ -66,6 +78,7 @@ while k < 16
   let k = k + 1
 end
 alterparam code = $&best_code
+rusage time
 reset
 echo "code = $&best_code"
 

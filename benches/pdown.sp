@@ -28,10 +28,16 @@ XMIX   out vmix 0                                 dulna_mixer_load
 * ----------------------------------------------------------------------------
 * The calibration starts at 30 ns and, without a tone, ends near 1.19 us.
 * The front end's current is taken before pd rises at 1.4 us. override_en
-* rises at 2.0 us with pd still high, and at 2.3 us override_en falls and
+* rises at 1.8 us with pd still high, and at 2.0 us override_en falls and
 * reset is asserted, so done is low for the last window. Each current is
 * the mean over the 100 ns before the next change.
-.param pd_at=1.4u override_at=2.0u reset_at=2.3u stop=2.6u
+*
+* The power-down stretches are 400, 200 and 200 ns, not 600, 300 and 300:
+* the leakage still falls slowly there, so a shorter stretch reads it
+* earlier in that fall, a little higher, against a 5 uA limit (at tt 0.076
+* against 0.058 uA after the calibration). The cut takes the run from 80 to
+* 73 s of CPU at tt.
+.param pd_at=1.4u override_at=1.8u reset_at=2.0u stop=2.2u
 .csparam pd_at={pd_at}
 .csparam override_at={override_at}
 .csparam reset_at={reset_at}

@@ -1,18 +1,21 @@
 # ============================================================================
 # fit.tcl                    model fit from block runs, against transistors
 # ============================================================================
-# tclsh model/fit.tcl [--simulator icarus|verilator] [--lna-twotone]
+# tclsh model/fit.tcl [--simulator icarus|verilator] [--lna-twotone] [--tank]
 #
 # Runs as the command of the model bench, from the project's root, with the
 # corner's SPICE header and cell netlist named by signoff. --lna-twotone adds
 # a two-tone transient of the whole LNA at the transistors' code in each gain
-# mode, which takes minutes and is left out of sign-off.
+# mode, which takes minutes and is left out of sign-off. --tank stops after
+# the bank fit and prints the tank's figures alone: the tank bench, which
+# holds the Q row in about 3 s of CPU a corner instead of the model's 75 s.
 
 package require Tcl 8.6
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here measures.tcl]
+source [file join $root scripts process_cpu.tcl]
 
 proc fail {message} {
     puts stderr "error: $message"
@@ -25,12 +28,14 @@ proc fail {message} {
 
 set simulator icarus
 set lna_twotone 0
+set tank_only 0
 set arguments $argv
 while {[llength $arguments] > 0} {
     set arguments [lassign $arguments option]
     switch -- $option {
         --simulator   { set arguments [lassign $arguments simulator] }
         --lna-twotone { set lna_twotone 1 }
+        --tank        { set tank_only 1 }
         default       { fail "unknown option '$option'" }
     }
 }
@@ -238,6 +243,18 @@ for {set code 0} {$code < 16} {incr code} {
     lappend tank_q [expr {2.0*$pi*$centre*[dict get $fit c]/$total_g}]
 }
 set steps [::model::centre_steps $centres]
+
+# The tank bench ends here: its figures need no transient and no model run
+if {$tank_only} {
+    lassign [::model::worst min $tank_q] tank_q_min tank_q_code
+    lassign [::model::worst min $tank_r] tank_r_min tank_r_code
+    puts [format "tank_q_min = %.3f" $tank_q_min]
+    puts [format "tank_q_min_code = %d" $tank_q_code]
+    puts [format "tank_r_min_ohm = %.2f" $tank_r_min]
+    puts [format "tank_r_min_code = %d" $tank_r_code]
+    print_process_cpu
+    exit 0
+}
 
 # ----------------------------------------------------------------------------
 # Two tones on the input stage's pin
@@ -571,3 +588,5 @@ if {$lna_twotone} {
                                                  $lna_im_low $lna_im_high] %.3f
     }
 }
+
+print_process_cpu

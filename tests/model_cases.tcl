@@ -614,6 +614,10 @@ set status [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_HEADER tclsh [file join $r
 outcome [expr {$status && [string match "*error: SIGNOFF_DIR is not set*" $text]}] model_fit_no_signoff \
     "expected exit 1 with an error line, got [expr {$status ? {exit 1} : {exit 0}}]: [lindex [split $text \n] 0]"
 
+set status [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_HEADER tclsh [file join $root model fit.tcl] --tank 2>@1} text]
+outcome [expr {$status && [string match "*error: SIGNOFF_DIR is not set*" $text]}] model_fit_tank_no_signoff \
+    "expected exit 1 with an error line, got [expr {$status ? {exit 1} : {exit 0}}]: [lindex [split $text \n] 0]"
+
 set status [catch {exec tclsh [file join $root model fit.tcl] --simulator nokit 2>@1} text]
 outcome [expr {$status && [string match "*error: --simulator*" $text]}] model_fit_bad_option \
     "expected exit 1 with an error line, got [expr {$status ? {exit 1} : {exit 0}}]: [lindex [split $text \n] 0]"
