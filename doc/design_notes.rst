@@ -506,3 +506,50 @@ the clock edges. The two cases stay in as listed misses. The design's own
 ripple reads 10 to 32 uV at the four corners, so its true value, at most
 about 45 uV, stays under half of the 0.1 mV budget. The bench was not changed,
 since a 5 ps step through the whole run would take four times its CPU.
+
+43. CI over its CPU budget
+==========================
+
+A clean clone of 193238b took 10,791 s of CPU in ``.ci/run`` on an 8-core
+machine, against the 7,200 s that the plan allows (architecture, section on
+simulation cost); earlier clean-clone runs on this machine took 8,515 to
+8,952 s. Three causes: the known-answer tests of the calibration summary,
+the CPU-time reader and the detector path ran whole circuits through the
+kit's standard cells (about 1,500 s of the review's run); the ``detpath``,
+``modes``, ``pdown`` and ``compress`` transients ran past the last instant
+that their rows read; and the bank fault ran the whole model bench, its
+transients and the Icarus model, for a row that needs three AC runs.
+
+Fixes, each measured at tt on this machine beside the deck it replaced:
+
+- The measurement tests run their stand-in circuits with behavioural
+  standard cells (``tests/cases/standin_stdcells.spice``: a tanh threshold,
+  a 100 ps lag for the buffers and 530 ps for the delay gate). The cases
+  that ran through the kit's cells (cal_above_high, cal_above_low,
+  cal_cpu_seconds, detpath_a, detpath_b, modes_a, pdown_a and the power
+  cases) took about 800 s and now take about 60 s; every case stays, and
+  detpath_ripple_a, a listed miss through the kit's cells, now reads within
+  3%, while detpath_ripple_b stays a listed miss.
+- ``detpath``'s first pass stops at 770 ns, after the strobe of slot 8:
+  212 against 155 s, the same figures to the last digit. Its idle current,
+  scan time and final code were printed only and are gone.
+- ``modes`` turns the tone off from pd's rise until 35 ns before the
+  wake-up window: 133 against 154 s, wake error 0.0510 against 0.0513 dB.
+  Turning it off everywhere but the five gain windows saved a little more
+  but read the iref excursion 1 mV lower, and was not kept. A largest step
+  of 100 ps instead of 20 ps read the high gain 13.5 dB against 18.08 dB,
+  and was not kept either.
+- ``pdown``'s power-down stretches are 400, 200 and 200 ns instead of 600,
+  300 and 300: 73 against 80 s; the currents read a little higher (0.076
+  against 0.058 uA after the calibration at tt), against 5 uA.
+- ``compress`` stops the high-gain run after the 0 dBm step, where high
+  gain has compressed at every corner (-7.3 to -5.7 dBm): 68 against 75 s,
+  the same figures.
+- The bank's Q row comes from the tank bench, ``model/fit.tcl --tank``, the
+  model's first three runs alone: 2 s against 74 s a corner, the same
+  9.632 at tt; the bank fault now runs it instead of the model.
+
+The calibration run itself was not shortened: at tt it took 224 s alone,
+228 to 232 s four at a time and 228 to 236 s eight at a time on this
+machine, so running fewer benches at once would not pay here, and the
+transient already ends 5 ns after its last gain window.

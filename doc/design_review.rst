@@ -11,7 +11,9 @@ architecture against the requirements inside the project added two cases of
 its own (P1 and P2). The gain step and power-down modes were then reviewed
 from a clean-clone run of the signed-off design, from runs of its extracted
 core and from a reading of the modes' plan against the landed cells
-(findings 17 to 23). The tables below keep each fault that was shown with a
+(findings 17 to 23). The plan for the high-gain noise, the simulation cost
+and the drawn macro was then read against the landed cells (findings 24 to
+28). The tables below keep each fault that was shown with a
 failing case, the fix taken and the test or run that covers it. Severity is
 serious where a binding row would be missed, minor where only margin is lost,
 and wrong where a run showed that the case does not occur.
@@ -324,3 +326,74 @@ runs. No limit was eased.
        ``make sim`` does not run.
      - The test of ``make sim`` at ss_hot expects exit 0, and a planted
        miss a non-zero exit.
+
+5. High-gain noise, simulation cost and macro review
+=====================================================
+
+Findings 24 to 28 come from a reading of the plan's sections on the drawn
+macro, the high-gain noise and the simulation cost, after a clean-clone run
+of the landed modes. Only finding 25 is built so far; the other four wait
+for the work that they guard and stand in ``signoff/pending``. No limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 24
+     - ``dulna_analog`` holds the choke, the coil and estimated wire
+       capacitors and has no tank port, so a drawn macro standing in for it
+       would fail LVS on the ideal elements and leave the benches without
+       their coils.
+     - serious
+     - Not built yet (pending ``macro_cell``): the drawn macro is a cell of
+       its own, ``dulna_macro``, with tank as a pin and no ideal element,
+       held by ``dulna_analog`` beside the choke and coil models.
+     - LVS in the macro's configuration; the calibration at tt on its
+       extraction.
+   * - 25
+     - CI's CPU time, 149 to 180 minutes on 8 cores, was spent before the
+       decision path is extracted; one calibration run took 245 to 326 s
+       against 240 s.
+     - serious
+     - Known-answer tests of measurements run on stand-in circuits with
+       behavioural standard cells; the ``modes``, ``detpath`` and
+       ``pdown`` transients were cut to what their rows read (design note
+       43). Every row, corner, sample, fault and test case stays.
+     - CI prints the CPU time of each bench, fault and step, largest first,
+       and the total (``scripts/cpu_report.tcl``, with known-answer and
+       garbled-input tests); the README gives the table of the last
+       clean-clone run; ``cal`` prints each run's CPU time.
+   * - 26
+     - The switched groups' gate MIMs, about 4 pF each, swing by V(iref)
+       on a mode change; from a small replica they take about 600 ns to
+       recharge, against the 100 ns mode row.
+     - serious
+     - Not built yet (pending ``gate_mim_replica``): the replica delivers
+       the charge within 60 ns, holds the gate within 5 mV of V(iref), is
+       counted in the power budget and is off in power-down.
+     - ``modes`` at every corner and crossing; the calibration at tt with
+       ``gain_low_req`` high; the logic bench.
+   * - 27
+     - A smaller dump group either breaks the gain step or takes M1's VDS
+       at ff, 1.08 V, 105 C in low gain from 0.166 V to about 0.09 V.
+     - serious
+     - Not built yet (pending ``dump_group_width``): a smaller dump group
+       keeps three times the always-on width, judged on M1's VDS in both
+       modes and on the step.
+     - ``bias`` M1 VDS in both modes and ``ac`` gain step at every corner;
+       ``make crossings``.
+   * - 28
+     - The extracted centre match rests on about 56 fF between the cascode
+       node and the tank strap; halving it leaves about 0.57% of centre
+       shift at ss_hot against 0.5%.
+     - serious
+     - Not built yet (pending ``centre_match_coupling``): a change to the
+       cascode node keeps that coupling or brings back the switched trim
+       MIM, and the centre row is read at ss_hot after each redraw.
+     - ``ac`` centre shift at every corner; ``make crossings``.
