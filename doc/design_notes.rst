@@ -511,14 +511,15 @@ since a 5 ps step through the whole run would take four times its CPU.
 ==========================
 
 A clean clone of 193238b took 10,791 s of CPU in ``.ci/run`` on an 8-core
-machine, against the 7,200 s that the plan allows (architecture, section on
-simulation cost); earlier clean-clone runs on this machine took 8,515 to
-8,952 s. Three causes: the known-answer tests of the calibration summary,
-the CPU-time reader and the detector path ran whole circuits through the
-kit's standard cells (about 1,500 s of the review's run); the ``detpath``,
-``modes``, ``pdown`` and ``compress`` transients ran past the last instant
-that their rows read; and the bank fault ran the whole model bench, its
-transients and the Icarus model, for a row that needs three AC runs.
+machine, against the 7,200 s that the plan allows (dulna architecture,
+section 12.5, Simulation cost); the project's earlier clean-clone runs took
+8,515 to 8,952 s. Three causes: the known-answer tests of the calibration
+summary, the CPU-time reader and the detector path ran whole circuits
+through the kit's standard cells (make test took about 1,500 s of that run);
+the ``detpath``, ``pdown`` and ``compress`` transients ran past what their
+rows read, and ``modes`` carried its tone through stretches that no row
+reads; and the bank fault ran the whole model bench, its transients and the
+Icarus model, for a row that needs three AC runs.
 
 Fixes, each measured at tt on this machine beside the deck it replaced:
 
@@ -549,7 +550,11 @@ Fixes, each measured at tt on this machine beside the deck it replaced:
   model's first three runs alone: 2 s against 74 s a corner, the same
   9.632 at tt; the bank fault now runs it instead of the model.
 
-The calibration run itself was not shortened: at tt it took 224 s alone,
-228 to 232 s four at a time and 228 to 236 s eight at a time on this
-machine, so running fewer benches at once would not pay here, and the
-transient already ends 5 ns after its last gain window.
+The clean-clone CI run of 0a6d4c4 took 6689 s of CPU and 1176 s of wall time
+on 8 cores, with every row, corner, sample, fault and test case kept (the
+README gives its table). The calibration run itself was not shortened: at tt
+it took 224 s alone, 228 to 232 s four at a time and 228 to 236 s eight at a
+time on this machine, so running fewer benches at once would not pay here,
+and the transient already ends 5 ns after its last gain window. In that CI
+run one calibration run took 236 to 242 s, against the 240 s budget, which
+stays in ``signoff/pending``.
