@@ -528,7 +528,8 @@ Fixes, each measured at tt on this machine beside the deck it replaced:
   a 100 ps lag for the buffers and 530 ps for the delay gate). The cases
   that ran through the kit's cells (cal_above_high, cal_above_low,
   cal_cpu_seconds, detpath_a, detpath_b, modes_a, pdown_a and the power
-  cases) took about 800 s and now take about 60 s; every case stays, and
+  cases) took about 800 s in the review's run and about 80 s in the
+  printed case times of the CI run of 0a6d4c4; every case stays, and
   detpath_ripple_a, a listed miss through the kit's cells, now reads within
   3%, while detpath_ripple_b stays a listed miss.
 - ``detpath``'s first pass stops at 770 ns, after the strobe of slot 8:

@@ -8,7 +8,7 @@
 # a two-tone transient of the whole LNA at the transistors' code in each gain
 # mode, which takes minutes and is left out of sign-off. --tank stops after
 # the bank fit and prints the tank's figures alone: the tank bench, which
-# holds the Q row in about 3 s of CPU a corner instead of the model's 75 s.
+# holds the Q row in about 2 s of CPU a corner instead of the model's 75 s.
 
 package require Tcl 8.6
 
@@ -20,6 +20,11 @@ source [file join $root scripts process_cpu.tcl]
 proc fail {message} {
     puts stderr "error: $message"
     exit 1
+}
+
+# One figure line as signoff reads it
+proc figure {name value {format %.6g}} {
+    puts "$name = [format $format $value]"
 }
 
 # ----------------------------------------------------------------------------
@@ -248,10 +253,10 @@ set steps [::model::centre_steps $centres]
 if {$tank_only} {
     lassign [::model::worst min $tank_q] tank_q_min tank_q_code
     lassign [::model::worst min $tank_r] tank_r_min tank_r_code
-    puts [format "tank_q_min = %.3f" $tank_q_min]
-    puts [format "tank_q_min_code = %d" $tank_q_code]
-    puts [format "tank_r_min_ohm = %.2f" $tank_r_min]
-    puts [format "tank_r_min_code = %d" $tank_r_code]
+    figure tank_q_min      $tank_q_min %.3f
+    figure tank_q_min_code $tank_q_code %d
+    figure tank_r_min_ohm  $tank_r_min %.2f
+    figure tank_r_min_code $tank_r_code %d
     print_process_cpu
     exit 0
 }
@@ -520,10 +525,6 @@ lassign [::model::worst min $steps] step_min step_min_code
 lassign [::model::worst max $steps] step_max step_max_code
 lassign [::model::worst min $y21_band] y21_band_min
 lassign [::model::worst max $y21_band] y21_band_max
-
-proc figure {name value {format %.6g}} {
-    puts "$name = [format $format $value]"
-}
 
 figure gain_error_db        [expr {abs($model_gain_high - $transistor_gain)}] %.4f
 figure gain_error_low_db    [expr {abs($model_gain_low - $transistor_gain_low)}] %.4f
