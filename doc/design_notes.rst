@@ -552,10 +552,17 @@ Fixes, each measured at tt on this machine beside the deck it replaced:
   9.632 at tt; the bank fault now runs it instead of the model.
 
 The clean-clone CI run of 0a6d4c4 took 6689 s of CPU and 1176 s of wall time
-on 8 cores, with every row, corner, sample, fault and test case kept (the
-README gives its table). The calibration run itself was not shortened: at tt
-it took 224 s alone, 228 to 232 s four at a time and 228 to 236 s eight at a
-time on this machine, so running fewer benches at once would not pay here,
-and the transient already ends 5 ns after its last gain window. In that CI
-run one calibration run took 236 to 242 s, against the 240 s budget, which
-stays in ``signoff/pending``.
+on 8 cores, with every row, corner, sample, fault and test case kept. The
+calibration run itself was not shortened: at tt it took 224 s alone, 228 to
+232 s four at a time and 228 to 236 s eight at a time on this machine, so
+running fewer benches at once would not pay here, and the transient already
+ends 5 ns after its last gain window. In that CI run one calibration run
+took 236 to 242 s, against the 240 s budget, which stays in
+``signoff/pending``.
+
+The next clean-clone run, of 78d971c (only a printing helper and this note
+changed), took 7204 s of CPU, 4 s over the budget: every simulation took 7
+to 20% more CPU than in the run of 0a6d4c4 on the same kind of machine
+(the calibration 3022 against 2872 s, 244 to 267 s a run). With that spread
+the budget is not kept by a margin, and ``ci_cpu_budget`` stands in
+``signoff/pending``; the twelve calibration runs are its largest part.

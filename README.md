@@ -148,59 +148,63 @@ corner. A calibration at tt started with gain_low_req high (`make cal
 GAIN_REQ=1`, run outside CI on commit 1ab2189) keeps code 6, as the plain
 one does.
 
-The clean-clone run of `.ci/run` on commit 0a6d4c4 (empty HOME, 8 cores)
-ended SIGNOFF PASS on all three configurations with all five planted faults
-caught and `make test` at 219 passed and 1 listed miss, in 1176 s of wall
-time and 6689 s of CPU (112 minutes, against CI's budget of 120). The
-`signoff run` of `signoff/dulna.toml` took 815 s of wall time, the two
-cells' runs 12 and 11 s. One calibration run took 236 to 242 s of CPU on
-one thread (the twelve runs shared 8 cores with the other benches), against
-a budget of 240 s, and this stands in `signoff/pending`. The table below is
-the one that CI printed (`scripts/cpu_report.tcl`): each bench's CPU summed
-over its corners and samples from ngspice's own accounting or, for a
-command bench, from the process and its children; each fault's runs; each
-step's CPU from bash; and what each signoff run spent outside those runs
-(loading netlists and the kit, the faults' builds, signoff's own checks) as
-its rest. Earlier clean-clone runs took 8515 to 8952 s of CPU on this
-kind of machine and 10,791 s on another 8-core machine; design note 43
-gives the cuts.
+The last clean-clone run of `.ci/run`, on commit 78d971c (empty HOME, 8
+cores), ended SIGNOFF PASS on all three configurations with all five
+planted faults caught and `make test` at 219 passed and 1 listed miss, in
+1243 s of wall time and 7204 s of CPU, 4 s over CI's budget of 7200 s (120
+minutes); this stands in `signoff/pending` as `ci_cpu_budget`. The run
+before it, on 0a6d4c4 with the same benches, took 1176 s of wall time and
+6689 s of CPU on the same kind of machine: every simulation took 7 to 20%
+more CPU in the later run (the calibration 3022 against 2872 s, modes 649
+against 533 s). The `signoff run` of `signoff/dulna.toml` took 884 s of
+wall time, the two cells' runs 16 and 11 s. One calibration run took 244 to
+267 s of CPU on one thread (the twelve runs shared 8 cores with the other
+benches), against a budget of 240 s, which also stands in
+`signoff/pending`. The table below is the one that CI printed in the run
+of 78d971c (`scripts/cpu_report.tcl`): each bench's CPU summed over its
+corners and samples from ngspice's own accounting or, for a command bench,
+from the process and its children; each fault's runs; each step's CPU from
+bash; and what each signoff run spent outside those runs (loading netlists
+and the kit, the faults' builds, signoff's own checks) as its rest.
+Earlier clean-clone runs took 8515 to 8952 s of CPU on this kind of machine
+and 10,791 s on another 8-core machine; design note 43 gives the cuts.
 
 | Part | Runs | CPU, s |
 |---|---|---|
-| bench dulna/cal | 12 | 2872.0 |
-| bench dulna/detpath | 4 | 630.4 |
-| bench dulna/modes | 4 | 533.3 |
-| step make_test |  | 512.1 |
-| bench dulna/model | 4 | 315.1 |
-| rest of signoff:dulna |  | 314.5 |
-| bench dulna/pdown | 4 | 296.7 |
-| bench dulna/compare | 8 | 250.4 |
-| bench dulna/compress | 4 | 234.2 |
-| bench dulna/detloop | 4 | 182.8 |
-| bench dulna/flow | 1 | 88.3 |
-| bench dulna/stab | 4 | 61.6 |
-| bench dulna/logic | 1 | 59.8 |
-| fault dulna/cal_keep_inverted | 1 | 57.0 |
-| bench dulna_bank/bank_step | 4 | 32.3 |
-| rest of signoff:dulna_input |  | 25.4 |
-| rest of signoff:dulna_bank |  | 22.6 |
-| bench dulna/ac | 4 | 21.7 |
-| fault dulna/input_cg1_tenth | 4 | 20.4 |
-| fault dulna/input_dump_on_tank | 4 | 20.0 |
-| bench dulna/s11 | 4 | 19.9 |
-| bench dulna/noise | 4 | 19.4 |
-| bench dulna/rules | 4 | 15.5 |
-| fault dulna/bank_inverter_ties | 4 | 15.1 |
-| bench dulna_input/y21 | 4 | 10.6 |
-| bench dulna/power | 1 | 9.9 |
-| bench dulna/tank | 4 | 9.8 |
-| step make_cosim |  | 8.6 |
-| fault dulna/bank_msb_switch | 4 | 8.1 |
-| step make_layout |  | 7.3 |
-| bench dulna/bias | 12 | 6.0 |
-| step make_drc |  | 5.6 |
-| bench dulna/tune | 4 | 2.4 |
-| total of the 7 steps | | 6688.6 |
+| bench dulna/cal | 12 | 3022.1 |
+| bench dulna/detpath | 4 | 674.2 |
+| bench dulna/modes | 4 | 649.1 |
+| step make_test |  | 505.0 |
+| bench dulna/pdown | 4 | 379.1 |
+| bench dulna/model | 4 | 357.1 |
+| rest of signoff:dulna |  | 325.4 |
+| bench dulna/compress | 4 | 259.5 |
+| bench dulna/compare | 8 | 250.2 |
+| bench dulna/detloop | 4 | 196.5 |
+| bench dulna/flow | 1 | 98.0 |
+| bench dulna/logic | 1 | 68.8 |
+| fault dulna/cal_keep_inverted | 1 | 61.3 |
+| bench dulna/stab | 4 | 59.0 |
+| bench dulna_bank/bank_step | 4 | 37.3 |
+| rest of signoff:dulna_input |  | 27.3 |
+| rest of signoff:dulna_bank |  | 25.0 |
+| fault dulna/input_cg1_tenth | 4 | 22.0 |
+| fault dulna/input_dump_on_tank | 4 | 21.6 |
+| bench dulna/ac | 4 | 20.3 |
+| bench dulna/rules | 4 | 19.1 |
+| bench dulna/s11 | 4 | 18.1 |
+| bench dulna/noise | 4 | 17.8 |
+| fault dulna/bank_inverter_ties | 4 | 17.3 |
+| bench dulna_input/y21 | 4 | 13.3 |
+| bench dulna/power | 1 | 9.6 |
+| fault dulna/bank_msb_switch | 4 | 9.5 |
+| bench dulna/tank | 4 | 9.2 |
+| step make_cosim |  | 8.8 |
+| step make_layout |  | 7.0 |
+| bench dulna/bias | 12 | 7.0 |
+| step make_drc |  | 5.4 |
+| bench dulna/tune | 4 | 3.0 |
+| total of the 7 steps | | 7203.8 |
 
 ## 3. Drawn core
 
