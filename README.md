@@ -17,8 +17,10 @@ lower diode keeps the mirror exact at DC.
 A low-gain mode for strong inputs steers three quarters of the signal
 current from the tank to vdd at the cascode, with the same on-width, so the
 gain falls by about 13 dB while the input match and the calibrated centre
-stay. A power-down mode takes the bias to vss and leaves the core drawing
-well under 1 uA.
+stay. A power-down mode takes the bias to vss. The core then draws at most
+0.18 uA at the four sign-off corners (CI run on 220793a) and, as fast devices
+leak at 105 C, up to 2.65 uA at ff, 1.08 V, 105 C (crossings run on
+e950811), the reference current not counted.
 
 ## 1. Block diagram
 
