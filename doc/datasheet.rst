@@ -12,8 +12,9 @@ with sg13_lv devices, rppd resistors and cap_cmim capacitors. It runs from
 gain from its input pin into a mixer's input pair over the four sign-off
 corners (extracted view, section 4). A low-gain mode takes about 13 dB off
 for strong inputs. In power-down the core draws at most 0.18 uA at the four
-sign-off corners and up to 2.65 uA at ff, 1.08 V, 105 C, where fast devices
-leak most (section 5).
+sign-off corners (CI run on 220793a) and up to 2.65 uA at ff, 1.08 V, 105 C,
+where fast devices leak most (crossings run on e950811), both on the
+extracted view (section 5).
 
 The input device's source takes the RF signal and returns to ground through
 a 10 nH lumped choke, which resonates the input capacitance at 2.44 GHz, so
@@ -172,8 +173,7 @@ The circuit is specified under the conditions below.
      - 27
      - 105
      - C
-   * - Reference current into iref (every figure at 50 uA, no tolerance
-       characterised)
+   * - Reference current into iref, no tolerance characterised
      -
      - 50
      -
@@ -199,12 +199,12 @@ The circuit is specified under the conditions below.
      -
      - nH
 
-Every figure in this datasheet is taken with a 50 uA reference, and no
-other value is characterised: M1 carries 43 times the reference, so a
-lower reference raises the noise figure, most at fast, hot corners, where it
-already reaches 5.56 dB against the 6 dB limit at ff, 1.08 V, 105 C with bcs
-passives (extracted input stage and bank, crossings run on commit e950811),
-and the reference must therefore be 50 uA.
+Every figure in this datasheet is taken with a 50 uA reference: M1 carries
+43 times the reference, so a lower reference raises the noise figure, most
+at fast, hot corners, where it already reaches 5.56 dB against the 6 dB
+limit at ff, 1.08 V, 105 C with bcs passives (extracted input stage and
+bank, crossings run on commit e950811), and the reference must therefore be
+50 uA.
 
 The process corners of the sign-off are tt (1.2 V, 27 C), ss_hot (1.08 V,
 105 C, wcs passives), ss_cold (1.08 V, -40 C, wcs passives) and ff_cold
@@ -268,11 +268,11 @@ the two modes and of power-down over the four corners, from the same runs as
 section 4. The low-gain figures are taken at the code that the calibration
 finds in high gain. The power-down current is what dulna_analog draws from
 vdd, the reference current not included. The power-down rows cover the four
-sign-off corners only. At fast, hot corners the subthreshold and junction
-leakage of the devices raises the current to a few microamps: 2.22 uA with
-done low, 2.65 uA after a calibration and 2.36 uA under override at ff,
-1.08 V, 105 C with bcs passives (crossings run on commit e950811, extracted
-input stage and bank), within the project's own 5 uA row.
+sign-off corners only. At fast, hot corners the leakage of the devices
+raises the current to a few microamps: 2.22 uA with done low, 2.65 uA after
+a calibration and 2.36 uA under override at ff, 1.08 V, 105 C with bcs
+passives (crossings run on commit e950811, extracted input stage and bank),
+within the project's own 5 uA row.
 
 .. include:: datasheet_modes.rst
 

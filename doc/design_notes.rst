@@ -566,3 +566,12 @@ to 20% more CPU than in the run of 0a6d4c4 on the same kind of machine
 (the calibration 3022 against 2872 s, 244 to 267 s a run). With that spread
 the budget is not kept by a margin, and ``ci_cpu_budget`` stands in
 ``signoff/pending``; the twelve calibration runs are its largest part.
+
+The run after that, of 7404ffe (only the README and the datasheet changed),
+took 7812 s of CPU and 1333 s of wall time: the calibration 3749 s (283 to
+331 s a run), detpath 779 s, modes 545 s, pdown 286 s. The same benches
+thus took 6689, 7204 and 7812 s in three clean-clone runs on the same kind
+of machine, and some benches fell while others rose (pdown 297, 379 and
+286 s). The circuit and the benches did not change between these runs, so
+the spread lies in the machines that ran them, and the budget needs a cut
+larger than that spread.

@@ -18,9 +18,10 @@ A low-gain mode for strong inputs steers three quarters of the signal
 current from the tank to vdd at the cascode, with the same on-width, so the
 gain falls by about 13 dB while the input match and the calibrated centre
 stay. A power-down mode takes the bias to vss. The core then draws at most
-0.18 uA at the four sign-off corners (CI run on 220793a) and, as fast devices
-leak at 105 C, up to 2.65 uA at ff, 1.08 V, 105 C (crossings run on
-e950811), the reference current not counted.
+0.18 uA at the four sign-off corners (CI run on 220793a) and up to 2.65 uA
+at ff, 1.08 V, 105 C, where fast devices leak most (crossings run on
+e950811), both on the extracted input stage and bank, the reference current
+not counted.
 
 ## 1. Block diagram
 
@@ -150,63 +151,65 @@ corner. A calibration at tt started with gain_low_req high (`make cal
 GAIN_REQ=1`, run outside CI on commit 1ab2189) keeps code 6, as the plain
 one does.
 
-The last clean-clone run of `.ci/run`, on commit 78d971c (empty HOME, 8
+The last clean-clone run of `.ci/run`, on commit 7404ffe (empty HOME, 8
 cores), ended SIGNOFF PASS on all three configurations with all five
 planted faults caught and `make test` at 219 passed and 1 listed miss, in
-1243 s of wall time and 7204 s of CPU, 4 s over CI's budget of 7200 s (120
-minutes); this stands in `signoff/pending` as `ci_cpu_budget`. The run
-before it, on 0a6d4c4 with the same benches, took 1176 s of wall time and
-6689 s of CPU on the same kind of machine: every simulation took 7 to 20%
-more CPU in the later run (the calibration 3022 against 2872 s, modes 649
-against 533 s). The `signoff run` of `signoff/dulna.toml` took 884 s of
-wall time, the two cells' runs 16 and 11 s. One calibration run took 244 to
-267 s of CPU on one thread (the twelve runs shared 8 cores with the other
+1333 s of wall time and 7812 s of CPU, 612 s over CI's budget of 7200 s
+(120 minutes); this stands in `signoff/pending` as `ci_cpu_budget`. Only
+the documents changed after the run of 78d971c, which took 7204 s, and the
+run of 0a6d4c4 with the same benches took 6689 s on the same kind of
+machine: the same benches took up to 17% more CPU in one run than in
+another (the calibration 3749, 3022 and 2872 s, detpath 779, 674 and 630 s,
+newest first). The `signoff run` of `signoff/dulna.toml` took 962 s of wall
+time, the two cells' runs 12 and 13 s. One calibration run took 283 to
+331 s of CPU on one thread (the twelve runs shared 8 cores with the other
 benches), against a budget of 240 s, which also stands in
-`signoff/pending`. The table below is the one that CI printed in the run
-of 78d971c (`scripts/cpu_report.tcl`): each bench's CPU summed over its
-corners and samples from ngspice's own accounting or, for a command bench,
-from the process and its children; each fault's runs; each step's CPU from
-bash; and what each signoff run spent outside those runs (loading netlists
-and the kit, the faults' builds, signoff's own checks) as its rest.
-Earlier clean-clone runs took 8515 to 8952 s of CPU on this kind of machine
-and 10,791 s on another 8-core machine; design note 43 gives the cuts.
+`signoff/pending`. The table below
+is the one that CI printed in the run of 7404ffe
+(`scripts/cpu_report.tcl`): each bench's CPU summed over its corners and
+samples from ngspice's own accounting or, for a command bench, from the
+process and its children; each fault's runs; each step's CPU from bash; and
+what each signoff run spent outside those runs (loading netlists and the
+kit, the faults' builds, signoff's own checks) as its rest. Earlier
+clean-clone runs took 8515 to 8952 s of CPU on this kind of machine and
+10,791 s on another 8-core machine; design note 43 gives the cuts.
 
 | Part | Runs | CPU, s |
 |---|---|---|
-| bench dulna/cal | 12 | 3022.1 |
-| bench dulna/detpath | 4 | 674.2 |
-| bench dulna/modes | 4 | 649.1 |
-| step make_test |  | 505.0 |
-| bench dulna/pdown | 4 | 379.1 |
-| bench dulna/model | 4 | 357.1 |
-| rest of signoff:dulna |  | 325.4 |
-| bench dulna/compress | 4 | 259.5 |
-| bench dulna/compare | 8 | 250.2 |
-| bench dulna/detloop | 4 | 196.5 |
-| bench dulna/flow | 1 | 98.0 |
-| bench dulna/logic | 1 | 68.8 |
-| fault dulna/cal_keep_inverted | 1 | 61.3 |
-| bench dulna/stab | 4 | 59.0 |
-| bench dulna_bank/bank_step | 4 | 37.3 |
-| rest of signoff:dulna_input |  | 27.3 |
-| rest of signoff:dulna_bank |  | 25.0 |
-| fault dulna/input_cg1_tenth | 4 | 22.0 |
-| fault dulna/input_dump_on_tank | 4 | 21.6 |
-| bench dulna/ac | 4 | 20.3 |
-| bench dulna/rules | 4 | 19.1 |
-| bench dulna/s11 | 4 | 18.1 |
-| bench dulna/noise | 4 | 17.8 |
-| fault dulna/bank_inverter_ties | 4 | 17.3 |
-| bench dulna_input/y21 | 4 | 13.3 |
-| bench dulna/power | 1 | 9.6 |
-| fault dulna/bank_msb_switch | 4 | 9.5 |
-| bench dulna/tank | 4 | 9.2 |
-| step make_cosim |  | 8.8 |
-| step make_layout |  | 7.0 |
-| bench dulna/bias | 12 | 7.0 |
-| step make_drc |  | 5.4 |
-| bench dulna/tune | 4 | 3.0 |
-| total of the 7 steps | | 7203.8 |
+| bench dulna/cal | 12 | 3748.9 |
+| bench dulna/detpath | 4 | 779.3 |
+| bench dulna/modes | 4 | 545.4 |
+| step make_test |  | 513.9 |
+| bench dulna/model | 4 | 368.6 |
+| bench dulna/compress | 4 | 287.0 |
+| bench dulna/pdown | 4 | 286.0 |
+| bench dulna/compare | 8 | 279.1 |
+| bench dulna/detloop | 4 | 229.9 |
+| rest of signoff:dulna |  | 191.3 |
+| bench dulna/flow | 1 | 104.2 |
+| bench dulna/stab | 4 | 72.1 |
+| bench dulna/logic | 1 | 65.8 |
+| fault dulna/cal_keep_inverted | 1 | 48.6 |
+| rest of signoff:dulna_input |  | 29.9 |
+| bench dulna_bank/bank_step | 4 | 29.6 |
+| bench dulna/ac | 4 | 24.6 |
+| bench dulna/noise | 4 | 23.2 |
+| bench dulna/s11 | 4 | 22.5 |
+| rest of signoff:dulna_bank |  | 19.4 |
+| fault dulna/input_cg1_tenth | 4 | 17.5 |
+| bench dulna/rules | 4 | 17.2 |
+| fault dulna/input_dump_on_tank | 4 | 17.0 |
+| bench dulna_input/y21 | 4 | 15.3 |
+| fault dulna/bank_inverter_ties | 4 | 13.4 |
+| bench dulna/power | 1 | 12.7 |
+| bench dulna/tank | 4 | 9.1 |
+| step make_cosim |  | 9.0 |
+| step make_layout |  | 7.4 |
+| bench dulna/bias | 12 | 7.3 |
+| fault dulna/bank_msb_switch | 4 | 7.1 |
+| step make_drc |  | 6.2 |
+| bench dulna/tune | 4 | 3.2 |
+| total of the 7 steps | | 7811.7 |
 
 ## 3. Drawn core
 
